@@ -1,0 +1,179 @@
+"""Design files: the sizing of one block, as chrel size writes it."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from chrel.topologies import ct3
+
+TOPOLOGIES = {"ct3": ct3}
+
+# smallest drawn length and finger width of each device the kit models
+MODELS = {
+    "nfet_01v8": {"channel": "n", "l_min": 0.15},
+    "nfet_01v8_lvt": {"channel": "n", "l_min": 0.15},
+    "pfet_01v8": {"channel": "p", "l_min": 0.15},
+    "pfet_01v8_lvt": {"channel": "p", "l_min": 0.35},
+}
+W_MIN = 0.42
+GRID = 0.005
+RATIO_TOLERANCE = 0.01
+BIAS_KEYS = ("ibias_ua", "tail_ua", "k", "alpha")
+
+
+class DesignError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float  # finger width, um
+    l: float
+    nf: int
+
+    @property
+    def channel(self):
+        return MODELS[self.model]["channel"]
+
+    @property
+    def total_w(self):
+        return self.w * self.nf
+
+    @property
+    def gate_area(self):
+        return self.total_w * self.l
+
+    @property
+    def aspect(self):
+        return self.total_w / self.l
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    topology: str
+    bias: dict
+    devices: dict
+    source: str
+
+    @property
+    def module(self):
+        return TOPOLOGIES[self.topology]
+
+
+def _number(where, key, value, positive=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(f"{where}: {key} must be a number, not {value!r}")
+    if positive and value <= 0:
+        raise DesignError(f"{where}: {key} must be positive, not {value!r}")
+    return float(value)
+
+
+def _on_grid(where, key, value):
+    steps = value / GRID
+    if abs(steps - round(steps)) > 1e-6:
+        raise DesignError(f"{where}: {key} = {value} is off the {GRID} um grid")
+
+
+def _device(source, name, table, channel):
+    where = f"{source}: device {name}"
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: must be a table")
+    for key in ("model", "w", "l", "nf"):
+        if key not in table:
+            raise DesignError(f"{where}: missing {key}")
+    extra = set(table) - {"model", "w", "l", "nf"}
+    if extra:
+        raise DesignError(f"{where}: unknown field {sorted(extra)[0]}")
+    model = table["model"]
+    if model not in MODELS:
+        raise DesignError(f"{where}: unknown model {model!r}")
+    if MODELS[model]["channel"] != channel:
+        raise DesignError(f"{where}: {model} has the wrong channel type for this position")
+    w = _number(where, "w", table["w"])
+    l = _number(where, "l", table["l"])
+    nf = table["nf"]
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+        raise DesignError(f"{where}: nf must be a whole number of 1 or more, not {nf!r}")
+    if w < W_MIN:
+        raise DesignError(f"{where}: finger width {w} um is below {W_MIN} um")
+    if l < MODELS[model]["l_min"]:
+        raise DesignError(f"{where}: length {l} um is below {MODELS[model]['l_min']} um for {model}")
+    _on_grid(where, "w", w)
+    _on_grid(where, "l", l)
+    return Device(name, model, w, l, nf)
+
+
+def _check_ratio(source, label, stated, num, den):
+    ratio = num.aspect / den.aspect
+    if abs(ratio - stated) > RATIO_TOLERANCE * stated:
+        raise DesignError(
+            f"{source}: {label} = {stated} but the sizes of {num.name} and {den.name} give {ratio:.4g}"
+        )
+
+
+def parse(data, source="design"):
+    for key in ("name", "topology", "bias", "device"):
+        if key not in data:
+            raise DesignError(f"{source}: missing {key}")
+    extra = set(data) - {"name", "topology", "bias", "device"}
+    if extra:
+        raise DesignError(f"{source}: unknown field {sorted(extra)[0]}")
+    name = data["name"]
+    if not isinstance(name, str) or not name.isidentifier():
+        raise DesignError(f"{source}: name must be an identifier, not {name!r}")
+    topology = data["topology"]
+    if topology not in TOPOLOGIES:
+        raise DesignError(f"{source}: unknown topology {topology!r}")
+    module = TOPOLOGIES[topology]
+
+    bias_table = data["bias"]
+    if not isinstance(bias_table, dict):
+        raise DesignError(f"{source}: bias must be a table")
+    for key in BIAS_KEYS:
+        if key not in bias_table:
+            raise DesignError(f"{source}: bias: missing {key}")
+    extra = set(bias_table) - set(BIAS_KEYS)
+    if extra:
+        raise DesignError(f"{source}: bias: unknown field {sorted(extra)[0]}")
+    bias = {key: _number(f"{source}: bias", key, bias_table[key]) for key in BIAS_KEYS}
+
+    tables = data["device"]
+    if not isinstance(tables, dict):
+        raise DesignError(f"{source}: device must be a table of devices")
+    missing = [name for name in module.TERMINALS if name not in tables]
+    if missing:
+        raise DesignError(f"{source}: missing device {missing[0]}")
+    unknown = [name for name in tables if name not in module.TERMINALS]
+    if unknown:
+        raise DesignError(f"{source}: device {unknown[0]} is not part of {topology}")
+    devices = {
+        name: _device(source, name, tables[name], module.CHANNEL[name]) for name in module.TERMINALS
+    }
+
+    for first, second in module.MATCHED:
+        a, b = devices[first], devices[second]
+        if (a.model, a.w, a.l, a.nf) != (b.model, b.w, b.l, b.nf):
+            raise DesignError(f"{source}: {first} and {second} must be equal")
+    for label, (num, den) in module.RATIOS.items():
+        _check_ratio(source, label, bias[label], devices[num], devices[den])
+    tail = bias["ibias_ua"] * devices["M5"].aspect / devices["MB"].aspect
+    if abs(tail - bias["tail_ua"]) > RATIO_TOLERANCE * bias["tail_ua"]:
+        raise DesignError(
+            f"{source}: tail_ua = {bias['tail_ua']} but ibias_ua and the sizes of M5 and MB give {tail:.4g}"
+        )
+    return Design(name, topology, bias, devices, source)
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: no such design file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML: {error}") from None
+    return parse(data, str(path))
