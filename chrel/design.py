@@ -109,7 +109,7 @@ def _device(source, name, table, channel):
 
 def _check_ratio(source, label, stated, num, den):
     ratio = num.aspect / den.aspect
-    if abs(ratio - stated) > RATIO_TOLERANCE * stated:
+    if abs(stated / ratio - 1) > RATIO_TOLERANCE:
         raise DesignError(
             f"{source}: {label} = {stated} but the sizes of {num.name} and {den.name} give {ratio:.4g}"
         )
@@ -161,7 +161,7 @@ def parse(data, source="design"):
     for label, (num, den) in module.RATIOS.items():
         _check_ratio(source, label, bias[label], devices[num], devices[den])
     tail = bias["ibias_ua"] * devices["M5"].aspect / devices["MB"].aspect
-    if abs(tail - bias["tail_ua"]) > RATIO_TOLERANCE * bias["tail_ua"]:
+    if abs(bias["tail_ua"] / tail - 1) > RATIO_TOLERANCE:
         raise DesignError(
             f"{source}: tail_ua = {bias['tail_ua']} but ibias_ua and the sizes of M5 and MB give {tail:.4g}"
         )

@@ -1,0 +1,5 @@
+import sys
+
+from chrel.cli import main
+
+sys.exit(main())

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The ct3 plan was reviewed before the first block was built, and the findings were fixed in the plan. This table
+follows each finding to the run or test that shows it closed. A covering test that belongs to a later part of the
+tool is named as such, and the finding stays open on signoff/pending until that part exists.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - R1
+     - With the offset-sized NMOS load on the regenerating nodes, the held node rested at 0.09 V and had to travel
+       about 0.5 V on less than 1 uA. The 1 pe, 20 mV case took 28 to 30 ns at tt and never toggled at ss.
+     - high
+     - The preamplifier got low-impedance diode loads, and a small latch fed by mirrored currents does the
+       decision. Delay is modelled as charge moved by the mirrored current difference.
+     - Transients of the hand sizing at tt and ss on the 1 pe and 2 pe pulses, in the first-block notes. The delay
+       bench on the extracted netlist at every corner comes with the benches (trig:spec:delay_od20 stays open until
+       then). The delay model check comes with chrel size.
+   * - R2
+     - The input window was stated at tt only. At fs the pair sat in triode at a 0.30 V baseline and hysteresis fell
+       below 1 mV. At sf a VTH of 0.44 V starved the tail to 5.2 uA.
+     - high
+     - The window is a sizing constraint at every corner. The loads run in weak or moderate inversion, the baseline
+       is 0.35 V, and the binding thresholds lie 20 to 60 mV above it.
+     - DC sweeps of the tail current against VIN at all five corners, in the first-block notes. The range bench
+       and the window model check come with the benches and with chrel size.
+   * - R3
+     - A ramp of 20 mV/us moved each trip point by 1.3 to 2.3 mV, and a span of +/-20 mV missed the half-width
+       fault, which voided the run instead of catching the fault.
+     - high
+     - The ramp runs at 0.5 mV/us over VTH +/- 100 mV.
+     - The 0.5 mV/us ramp of the first-block notes. The trip-point cross-check against a 0.1 mV/us ramp and DC
+       sweeps, and the half_width_input fault, come with the benches.
+   * - R4
+     - The weak-inversion law 2 n UT ln(alpha) does not hold for a pair at gm/ID of 11 to 13 /V. At alpha 1.09
+       four corners read above 12 mV, and at fs the pair's output conductance cancelled the positive feedback.
+     - high
+     - Hysteresis is taken from the tables at every corner, with output conductances included.
+     - Hysteresis from the ramp at all five corners in the first-block notes. The model against the ramp bench
+       comes with chrel size.
+   * - R5
+     - The offset budget referred the load mismatch through 0.5 where it is about 1.1 at the trip point. Forty
+       samples with 2/1 loads gave 14.7 to 17.1 mV.
+     - high
+     - Offset is referred at the trip point through gm/ID ratios, and loads and mirrors have 8 um2 or more each.
+     - The 40-sample offset estimate of the first-block notes. The offset row with 40 samples on the extracted
+       netlist comes with the ramp bench, and the model check with chrel size.
+   * - R6
+     - 1 pe at 50 mV overdrive puts VTH below the baseline. A failed stretch measure in the same deck voids the
+       binding delay figure.
+     - medium
+     - 1 pe overdrives are 10, 20 and 30 mV. The stretch and 4 pe cases have their own deck.
+     - The delay and delay_small benches.
+   * - R7
+     - The further sizings have configurations of their own names, and a locked list with rows for trig alone
+       would refuse their pending rows.
+     - medium
+     - The locked list holds the row trig*:*.
+     - ``signoff lock`` in CI, through ``signoff run``.
+   * - R8
+     - ct3-native followers of 4/0.5 give 8.5 mV of sigma alone, and sized for offset their shift reaches
+       +0.33 V at sf.
+     - medium
+     - Followers and their sinks enter every budget, and ct3-native is listed out of reach after three recorded
+       attempts if no size meets them.
+     - The ct3-native sign-off run (chrel:native).
+   * - R9
+     - The tables swept VGS from 0 V, where a native device already carries 20 to 109 uA.
+     - medium
+     - The native device is swept from -0.6 V or by forced current.
+     - The table test at negative VGS, with chrel tables.
+   * - R10
+     - With VTH fed through 10 kOhm, the tail node coupled through the pair's gate capacitance and raised VTH by
+       3.7 mV (1 pe) and 14 mV (4 pe) before the output toggled.
+     - medium
+     - Every bench feeds VTH through 10 kOhm.
+     - The first-block delay runs feed VTH through 10 kOhm. The kickback bench comes with the benches.

@@ -1,0 +1,44 @@
+# chrel
+
+chrel sizes, draws and checks the trigger discriminator of a SiPM read-out channel in SKY130 at 1.2 V. The
+discriminator follows the CITIROC fast shaper and sets OUT high while the shaped pulse on VIN lies above the
+threshold on VTH. Its area decides how many channels fit on a chip, so the block is kept small.
+
+The first block, `trig`, is the ct3 topology sized from the hand budget: a wide PMOS preamplifier with diode loads,
+a mirrored latch that gives the hysteresis, and two inverters into the 100 fF load. Its sizing lives in
+designs/trig.toml. chrel writes the SPICE netlist from it and draws the layout with its own klayout.db primitives.
+
+## Setting up
+
+The machine needs ngspice, Magic, netgen, KLayout and the sky130A process under `$PDK_ROOT`, and the sign-off tool
+`signoff` on the PATH. chrel itself installs with pip:
+
+    python3 -m pip install -e '.[test]'
+
+Build the trig block from its design file and run the sign-off on it:
+
+    make signoff
+
+Run the tests, the build and the sign-off, and print the open items:
+
+    make check
+
+## Sign-off
+
+`signoff run signoff/trig.toml` judges the block: DRC with the kit's KLayout deck and Magic's full rules, LVS with
+netgen, extraction, and every row of the specification at every corner on the extracted netlist. Only a last line
+of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the list of open
+items in signoff/pending, which `make check` prints.
+
+The limits are the locked ones in signoff/trig.limits.toml. specs/trigger.toml holds the same corners and rows,
+together with the bench conditions, and a test keeps the two equal.
+
+## Commands
+
+| command | reads | writes |
+|---|---|---|
+| `python3 -m chrel netlist designs/trig.toml` | the design file | out/trig/design.toml, out/trig/trig.spice |
+| `python3 -m chrel layout out/trig` | out/trig/design.toml | out/trig/trig.gds, prints the bounding-box area |
+
+Notes on the measurements of the first block are in doc/notes, and the design review table is in
+doc/design_review.rst.
