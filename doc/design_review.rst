@@ -85,3 +85,54 @@ First review of the plan
      - medium
      - Every bench feeds VTH through 10 kOhm.
      - The first-block delay runs feed VTH through 10 kOhm. The kickback bench comes with the benches.
+
+Second review of the plan
+-------------------------
+
+These cases came from a second reading of the plan and the specification. Each was run on the first block at
+schematic level (first-block notes, extra cases a to d), and the three that held are kept here. Their own rows
+come with the benches that measure them, and until then the rule stands in the description of the open row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - R11
+     - Hysteresis is judged without mismatch. The latch devices set each trip point on their own, so their
+       mismatch spreads the hysteresis about twice as much as the offset. On the first block the 40 tt samples
+       gave 8.7 mV mean and 3.6 mV sigma, so mean +/- 3 sigma spans -2.0 to 19.4 mV while the row passes at every
+       corner.
+     - high
+     - An own row holds ramp.hyst_mv to 3 to 12 mV on mean +/- 3 sigma of the 40 samples, and the sizer's
+       hysteresis model carries the latch spread.
+     - The 40-sample ramp of the first-block notes shows the miss. The own row hysteresis_mismatch comes with the
+       ramp bench and is named in the open row trig:spec:hysteresis.
+   * - R12
+     - Delay is judged without mismatch. A channel whose offset and half hysteresis approach the 20 mV overdrive
+       trips late or not at all. On the first block 5 of the 40 tt samples never toggled and the other 34 all
+       took more than 6 ns.
+     - high
+     - An own row runs the delay bench on the 40 samples at tt, holds 6 ns on each and fails a missing edge. The
+       sizer's delay model includes the offset spread.
+     - The 40-sample delay run of the first-block notes shows the miss. The own row delay_od20_mismatch comes with
+       the delay bench and is named in the open row trig:spec:delay_od20.
+   * - R13
+     - The crossings ran only the supply bench, which passes more easily when the tail is starved, and they left
+       out ss at 85 C with 1.14 V and the temperature ends of sf and fs. On the first block at 1.14 V the window
+       closed at 0.328 V (sf, -40 C) with the tail starved, and the hysteresis fell to 0.1 mV (fs, 85 C).
+     - high
+     - Delay, ramp and supply run at every crossing, and ss at 85 C with 1.14 V, and sf and fs at -40 C and 85 C
+       with 1.14 V, join the crossings.
+     - The 1.14 V runs of the first-block notes show both misses. The crossing runs stay open as chrel:crossings,
+       whose description carries the added crossings.
+
+The fourth case predicted a crowbar current in the first inverter when VIN rests on the baseline instead of far
+from VTH. It did not happen on the first block: C rests at 0.32 V (sf) to 0.55 V (fs), and the inverter carries
+33 nA at most, 0.24 uA at the fs, 85 C, 1.14 V crossing. The supply runs use the case's definition all the same
+(VTH 20 mV above the baseline, VIN at the baseline for OUT low and at VTH + 20 mV for OUT high), and the open row
+trig:spec:supply_current carries it for the supply bench.

@@ -39,6 +39,7 @@ together with the bench conditions, and a test keeps the two equal.
 |---|---|---|
 | `python3 -m chrel netlist designs/trig.toml` | the design file | out/trig/design.toml, out/trig/trig.spice |
 | `python3 -m chrel layout out/trig` | out/trig/design.toml | out/trig/trig.gds, prints the bounding-box area |
+| `python3 -m chrel.first MEASURE --corner C` | the design file, specs/trigger.toml, benches/first | schematic-level runs of the first block under build/first, figures as `name = number` |
 
 Notes on the measurements of the first block are in doc/notes, and the design review table is in
 doc/design_review.rst.

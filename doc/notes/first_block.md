@@ -81,6 +81,21 @@ At sf that point is 0.304 V, because the lower edge lies so far down. We take th
 They confirm the 0.35 V baseline and the 20 to 60 mV threshold span plus 20 mV of overdrive (0.35 to 0.43 V) at all
 five corners, with 38 mV to spare at fs (lower edge) and 62 mV at sf (upper edge).
 
+### Window against the operating point
+
+As a second method, the window edges follow from the operating point with VIN on the baseline
+(`python -m chrel.first op --corner C`): the lower edge is Vgs3 - Vsg1 + Vdsat1 and the upper edge is
+VDD - Vdsat5 - Vsg1.
+
+| corner | lower edge, op / sweep (V) | upper edge, op / sweep (V) |
+|---|---|---|
+| tt | 0.139 / 0.130 | 0.585 / 0.618 |
+| sf | -0.037 / -0.048 | 0.466 / 0.492 |
+| fs | 0.318 / 0.312 | 0.700 / 0.744 |
+
+The lower edges agree within 11 mV. The upper edges from the sweep lie 26 to 44 mV higher, because near the edge
+the tail current has sagged and the pair's Vsg and the tail's Vdsat are smaller than at the baseline.
+
 ## Offset and mismatch
 
 `python -m chrel.first ramp --corner tt --samples 40` (tt_mm, seeds 1 to 40):
