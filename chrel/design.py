@@ -1,10 +1,8 @@
 """Design files: the sizing of one block, as chrel size writes it."""
 
-import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
+from chrel import fields
 from chrel.topologies import ct3
 
 TOPOLOGIES = {"ct3": ct3}
@@ -19,7 +17,9 @@ MODELS = {
 W_MIN = 0.42
 GRID = 0.005
 RATIO_TOLERANCE = 0.01
+TOP_KEYS = ("name", "topology", "bias", "device")
 BIAS_KEYS = ("ibias_ua", "tail_ua", "k", "alpha")
+DEVICE_KEYS = ("model", "w", "l", "nf")
 
 
 class DesignError(Exception):
@@ -64,12 +64,8 @@ class Design:
         return TOPOLOGIES[self.topology]
 
 
-def _number(where, key, value, positive=True):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DesignError(f"{where}: {key} must be a number, not {value!r}")
-    if positive and value <= 0:
-        raise DesignError(f"{where}: {key} must be positive, not {value!r}")
-    return float(value)
+def _number(where, key, value):
+    return fields.number(DesignError, where, key, value, positive=True)
 
 
 def _on_grid(where, key, value):
@@ -80,14 +76,7 @@ def _on_grid(where, key, value):
 
 def _device(source, name, table, channel):
     where = f"{source}: device {name}"
-    if not isinstance(table, dict):
-        raise DesignError(f"{where}: must be a table")
-    for key in ("model", "w", "l", "nf"):
-        if key not in table:
-            raise DesignError(f"{where}: missing {key}")
-    extra = set(table) - {"model", "w", "l", "nf"}
-    if extra:
-        raise DesignError(f"{where}: unknown field {sorted(extra)[0]}")
+    fields.table(DesignError, where, table, DEVICE_KEYS, DEVICE_KEYS)
     model = table["model"]
     if model not in MODELS:
         raise DesignError(f"{where}: unknown model {model!r}")
@@ -116,12 +105,7 @@ def _check_ratio(source, label, stated, num, den):
 
 
 def parse(data, source="design"):
-    for key in ("name", "topology", "bias", "device"):
-        if key not in data:
-            raise DesignError(f"{source}: missing {key}")
-    extra = set(data) - {"name", "topology", "bias", "device"}
-    if extra:
-        raise DesignError(f"{source}: unknown field {sorted(extra)[0]}")
+    fields.table(DesignError, source, data, TOP_KEYS, TOP_KEYS)
     name = data["name"]
     if not isinstance(name, str) or not name.isidentifier():
         raise DesignError(f"{source}: name must be an identifier, not {name!r}")
@@ -131,14 +115,7 @@ def parse(data, source="design"):
     module = TOPOLOGIES[topology]
 
     bias_table = data["bias"]
-    if not isinstance(bias_table, dict):
-        raise DesignError(f"{source}: bias must be a table")
-    for key in BIAS_KEYS:
-        if key not in bias_table:
-            raise DesignError(f"{source}: bias: missing {key}")
-    extra = set(bias_table) - set(BIAS_KEYS)
-    if extra:
-        raise DesignError(f"{source}: bias: unknown field {sorted(extra)[0]}")
+    fields.table(DesignError, f"{source}: bias", bias_table, BIAS_KEYS, BIAS_KEYS)
     bias = {key: _number(f"{source}: bias", key, bias_table[key]) for key in BIAS_KEYS}
 
     tables = data["device"]
@@ -169,11 +146,4 @@ def parse(data, source="design"):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"{path}: no such design file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML: {error}") from None
-    return parse(data, str(path))
+    return parse(fields.read(DesignError, path, "design file"), str(path))

@@ -1,9 +1,8 @@
 """Specification files: corners, rows and bench conditions."""
 
-import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
+
+from chrel import fields
 
 BENCH_KEYS = (
     "baseline_v", "pe_mv", "threshold_min_mv", "threshold_max_mv", "threshold_print_mv",
@@ -35,20 +34,11 @@ class Spec:
 
 
 def _number(where, key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SpecError(f"{where}: {key} must be a number, not {value!r}")
-    return float(value)
+    return fields.number(SpecError, where, key, value)
 
 
 def _table(where, data, required, allowed):
-    if not isinstance(data, dict):
-        raise SpecError(f"{where}: must be a table")
-    for key in required:
-        if key not in data:
-            raise SpecError(f"{where}: missing {key}")
-    extra = set(data) - set(allowed)
-    if extra:
-        raise SpecError(f"{where}: unknown field {sorted(extra)[0]}")
+    fields.table(SpecError, where, data, required, allowed)
 
 
 def _corner(source, data):
@@ -102,13 +92,7 @@ def parse(data, source="spec"):
 
 
 def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"{path}: no such file")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not valid TOML: {error}") from None
+    return fields.read(SpecError, path)
 
 
 def load(path):
