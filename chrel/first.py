@@ -58,6 +58,7 @@ class Run:
     process: str
     temp: float
     seed: int | None = None
+    netlist: Path | None = None  # used in place of the schematic netlist, e.g. an extracted one
     log: Path = field(init=False)
 
     def __post_init__(self):
@@ -137,9 +138,24 @@ def check_log(text, log):
             raise RunError(f"{log}: ngspice reported: {line.strip()}")
 
 
+def given_netlist(design, path):
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no such netlist")
+    text = path.read_text()
+    header = f".subckt {design.name} {' '.join(design.module.PORTS)}".lower()
+    lines = [" ".join(line.split()).lower() for line in text.splitlines()]
+    if header not in lines:
+        raise RunError(f"{path}: no line '{header}' with the ports in the schematic's order")
+    return text
+
+
 def simulate(design, run):
     run.folder.mkdir(parents=True, exist_ok=True)
-    netlist.write(design, run.folder)
+    if run.netlist is None:
+        netlist.write(design, run.folder)
+    else:
+        (run.folder / f"{design.name}.spice").write_text(given_netlist(design, run.netlist))
     deck = run.folder / "deck.spice"
     deck.write_text(deck_text(design, run))
     (run.folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
@@ -320,6 +336,7 @@ class Context:
     root: Path
     jobs: int
     pulses: tuple = (1, 2)
+    netlist: Path | None = None
 
     @property
     def label(self):
@@ -341,10 +358,10 @@ class Context:
             base = base / subfolder
         if self.samples:
             return [
-                Run(bench, base / f"seed{seed}", params, f"{self.process}_mm", self.temp, seed)
+                Run(bench, base / f"seed{seed}", params, f"{self.process}_mm", self.temp, seed, self.netlist)
                 for seed in range(1, self.samples + 1)
             ]
-        return [Run(bench, base, params, self.process, self.temp)]
+        return [Run(bench, base, params, self.process, self.temp, None, self.netlist)]
 
 
 def run_all(context, runs):
@@ -558,6 +575,7 @@ def main(argv=None):
     parser.add_argument("--pulses", default="1,2", help="photoelectron counts of the delay bench")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--build", default="build/first")
+    parser.add_argument("--netlist", help="block netlist to run in place of the schematic, e.g. an extracted one")
     args = parser.parse_args(argv)
     try:
         if args.samples < 0:
@@ -574,7 +592,10 @@ def main(argv=None):
             corner["vdd"] if args.vdd is None else args.vdd,
             corner["temp"] if args.temp is None else args.temp,
             args.samples, Path(args.build), args.jobs, pulses,
+            Path(args.netlist) if args.netlist else None,
         )
+        if context.netlist is not None:
+            given_netlist(design, context.netlist)
         figures, failures = MEASURES[args.measure](context)
     except (RunError, spec_file.SpecError, design_file.DesignError, ValueError) as error:
         print(f"chrel first: {error}", file=sys.stderr)

@@ -422,3 +422,28 @@ def test_main_exit_codes(tmp_path, monkeypatch, capsys):
     assert first.main(["supply", "--corner", "tt", "--build", str(tmp_path / "b")]) == 1
     assert "ngspice.log" in capsys.readouterr().err
     assert first.main(["supply", "--corner", "tt", "--jobs", "4"]) == 2
+
+
+# GIVEN NETLIST
+def test_given_netlist_in_port_order_is_taken(context, tmp_path):
+    path = tmp_path / "extracted.spice"
+    path.write_text("* extracted\n.subckt trig VDD VSS VIN VTH IBIAS OUT\n.ends\n")
+    assert first.given_netlist(context.design, path).startswith("* extracted")
+
+
+def test_given_netlist_with_ports_swapped_fails(context, tmp_path):
+    path = tmp_path / "extracted.spice"
+    path.write_text(".subckt trig VDD VSS VTH VIN IBIAS OUT\n.ends\n")
+    with pytest.raises(first.RunError, match="ports in the schematic's order"):
+        first.given_netlist(context.design, path)
+
+
+def test_missing_given_netlist_fails(context, tmp_path):
+    with pytest.raises(first.RunError, match="no such netlist"):
+        first.given_netlist(context.design, tmp_path / "absent.spice")
+
+
+def test_missing_given_netlist_fails_the_command(tmp_path, capsys):
+    code = first.main(["delay", "--corner", "tt", "--netlist", str(tmp_path / "absent.spice"), "--build", str(tmp_path)])
+    assert code == 2
+    assert "no such netlist" in capsys.readouterr().err
