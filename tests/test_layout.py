@@ -183,6 +183,50 @@ def test_single_finger_inside_a_chain_fails():
         pair.chain(1000, units, "VDD")
 
 
+# TRACKS
+def two_gate_row():
+    island = mos.Island(1000, [mos.Finger("MX", "G", 350), mos.Finger("MY", "H", 350)], ["S", "D", "E"])
+    return mos.Row("probe", mos.with_dummies(island, "S"), "S", "p", True)
+
+
+def test_a_rail_shield_runs_between_gate_tracks():
+    row = two_gate_row()
+    gates = sorted(row.gate_y.values())
+    assert len(gates) == 2 and row.shield_y == [sum(gates) // 2]
+    shield = next(track for track in row.tracks if track.y == row.shield_y[0])
+    assert shield.net == "S"
+    for track in row.tracks:
+        if track.y in gates:
+            assert shield.left <= track.left and track.right <= shield.right
+    layout, cell = emit(row.drawing)
+    nets = Nets(layout, cell)
+    others = {nets.at("met2", (track.left + track.right) // 2, track.y) for track in row.tracks if track.y in gates}
+    assert nets.at("met2", (shield.left + shield.right) // 2, shield.y) not in others
+    assert len(others) == 2
+
+
+def test_one_gate_net_needs_no_shield():
+    assert rail_row(3).shield_y == []
+
+
+def test_strip_straps_stop_at_their_track():
+    row = rail_row(2)
+    layout, cell = emit(row.drawing)
+    straps = region(layout, cell, "met1") & db.Region(db.Box(-1000, 0, row.width + 1000, 1000))
+    highest = max(row.strip_y.values()) + tech.VIA_REACH
+    assert straps.bbox().top <= max(highest, tech.M1_MIN_LENGTH)
+    mcons = region(layout, cell, "mcon") & db.Region(db.Box(-1000, 0, row.width + 1000, 1000))
+    assert not mcons.is_empty()
+    assert (mcons - region(layout, cell, "met1")).is_empty()
+
+
+def test_latch_nodes_leave_on_opposite_sides(trig):
+    block = floorplan.best(trig)
+    assert {side for side, _, _ in block.ports["C"]} == {"left"}
+    assert {side for side, _, _ in block.ports["D"]} == {"right"}
+    assert {side for side, _, _ in block.ports["VIN"]} != {side for side, _, _ in block.ports["VTH"]}
+
+
 # GUARD RINGS
 def test_each_ring_is_closed_around_its_devices(drawn):
     layout, _ = drawn

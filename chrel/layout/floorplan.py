@@ -13,7 +13,7 @@ from chrel.layout.group import Group
 from chrel.layout.mos import Row, device_island, with_dummies
 from chrel.layout.pair import chain, cross_quad, pair_island
 
-RIGHT = ("VDD", "E", "OUT")  # nets routed in the right channel, the rest go left
+RIGHT = ("VDD", "E", "OUT", "D", "VTH")  # nets routed in the right channel, the rest go left
 MAX_FINGERS = 64
 MAX_TRIES = 256  # choices of rail tracks tried for the channels
 
@@ -158,8 +158,8 @@ class Block:
         bias = self._mirror(bias_rows)
 
         name = self.design.name
-        upper = Group(f"{name}_latch", output_p + latch, "p", "VDD", sides)
-        nmos = Group(f"{name}_nmos", output_n + mirrors + loads, "n", "VSS", sides)
+        upper = Group(f"{name}_latch", output_p + latch, "p", "VDD", sides, flip_first=True)
+        nmos = Group(f"{name}_nmos", output_n + mirrors + loads, "n", "VSS", sides, flip_first=True)
         pair = Group(f"{name}_pair", inputs, "p", "S", sides, flip_first=gates_inside)
         mirror = Group(f"{name}_bias", bias, "p", "VDD", sides)
 

@@ -126,7 +126,8 @@ class Row:
         strips = _ordered(net for island in self.islands for net in island.strips if net != self.rail)
         # the rail runs between the first two signals, which then couple less
         strips = strips[:1] + [self.rail] + strips[1:]
-        self.gate_y = {net: GATE_TRACK - index * tech.TRACK_PITCH for index, net in enumerate(gates)}
+        self.gate_y = {net: GATE_TRACK - 2 * index * tech.TRACK_PITCH for index, net in enumerate(gates)}
+        self.shield_y = [GATE_TRACK - (2 * index - 1) * tech.TRACK_PITCH for index in range(1, len(gates))]
         self.strip_y = {net: SD_TRACK + index * tech.TRACK_PITCH for index, net in enumerate(strips)}
 
     def _via(self, net, x, y):
@@ -150,6 +151,14 @@ class Row:
             right = max(xs) + tech.VIA_REACH
             self.drawing.box("met2", left, y - HALF_WIRE, right, y + HALF_WIRE)
             self.tracks.append(Track(net, y, left, right))
+
+        # RAIL SHIELDS BETWEEN GATE TRACKS
+        gate_tracks = [track for track in self.tracks if track.y in self.gate_y.values()]
+        for y in self.shield_y:
+            left = min(track.left for track in gate_tracks)
+            right = max(track.right for track in gate_tracks)
+            self.drawing.box("met2", left, y - HALF_WIRE, right, y + HALF_WIRE)
+            self.tracks.append(Track(self.rail, y, left, right))
 
     # ONE ISLAND
     def _island(self, index, island, x, inner, outer):
@@ -205,11 +214,15 @@ class Row:
             extra = tech.snap((tech.LI_MIN_LENGTH - (high - low)) / 2)
             low, high = low - extra, high + extra
         li = drawing.box("li", centre - HALF_CUT, low, centre + HALF_CUT, high)
-        for bottom in spread(max(tech.DIFF_LICON, low), min(top - tech.DIFF_LICON, high),
+
+        # The met1 strap stops at the strip's own track, so that it runs past
+        # as little of the gates and of the other tracks as it can.
+        y = self.strip_y[net]
+        strap = max(y + tech.VIA_REACH, tech.M1_MIN_LENGTH)
+        for bottom in spread(max(tech.DIFF_LICON, low), min(top - tech.DIFF_LICON, high, strap - tech.M1_MCON_END),
                              tech.CONTACT, tech.MCON_SPACE):
             drawing.box("mcon", centre - HALF_CUT, bottom, centre + HALF_CUT, bottom + tech.CONTACT)
-        y = self.strip_y[net]
-        drawing.box("met1", centre - HALF_WIRE, 0, centre + HALF_WIRE, max(top, y + tech.VIA_REACH))
+        drawing.box("met1", centre - HALF_WIRE, 0, centre + HALF_WIRE, strap)
         self._via(net, centre, y)
         return (centre, li)
 
