@@ -147,6 +147,29 @@ VTH at every corner. The largest case is the fs, 85 C, 1.14 V crossing, where C 
 carries 0.24 uA (44 nA far from VTH). No corner shows a crowbar current worth a rail-to-rail buffer, but fs is
 where one would appear first.
 
+## After extraction
+
+The layout of this sizing (`python -m chrel layout out/trig`, 866.7 um2) passes drc, lvs and pex in
+`signoff run signoff/trig.toml`. We ran the first-block delay and ramp decks once more on the netlist that pex wrote
+(build/signoff/trig/netlists/trig.spice, Magic's capacitance only), with
+`python -m chrel.first delay --corner C --netlist build/signoff/trig/netlists/trig.spice --build build/first_extracted`
+and the same for `ramp`. These are our own runs, not signoff's benches, which come with the next part. The kit's
+ss section has nominal resistance and capacitance, and the extraction has one value per wire, so ss is not run
+with high wiring capacitance here.
+
+| figure | tt | ss | ff | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| td_1pe_od20_ns | 14.33 | 16.52 | 12.35 | 16.50 | 12.24 | 6 max |
+| td_2pe_od20_ns | 14.12 | 16.85 | 11.98 | 17.24 | 11.69 | 6 max |
+| hyst_mv | 9.08 | 11.81 | 6.50 | 11.51 | 3.18 | 3 to 12 |
+
+The hysteresis hardly moves, but the delay grows by 40 to 65 %. The wiring puts 9.0 fF on C and 8.3 fF on D, about
+as much as the devices themselves, and the held node must still travel about 0.4 V. A first layout had 12.3 fF on
+C with 2.7 fF between C and D, and took 16.1 ns at tt and 18.6 ns at ss. Shield tracks between gate nets, shorter
+straps and D on the far channel brought it to the figures above. Drawing the mirror drains between two fingers of
+their own device (AABB) would save about 1.2 um2 of drain on C and about 0.6 ns more, but the mirrors would no
+longer share a centroid, so we kept ABBA.
+
 ## Attempts
 
 Each line is one family of sizings run at tt and ss first, then at all five corners once it looked worth it.
