@@ -167,7 +167,7 @@ The hysteresis hardly moves, but the delay grows by 40 to 65 %. The wiring puts 
 as much as the devices themselves, and the held node must still travel about 0.4 V. A first layout had 12.3 fF on
 C with 2.7 fF between C and D, and took 16.1 ns at tt and 18.6 ns at ss. Shield tracks between gate nets, shorter
 straps and D on the far channel brought it to the figures above. Drawing the mirror drains between two fingers of
-their own device (AABB) would save about 1.2 um2 of drain on C and about 0.6 ns more, but the mirrors would no
+their own device (AABB) would save about 1.2 um2 of drain on C and 0.6 to 0.8 ns, but the mirrors would no
 longer share a centroid, so we kept ABBA.
 
 ## Attempts
