@@ -23,9 +23,10 @@ First review of the plan
      - high
      - The preamplifier got low-impedance diode loads, and a small latch fed by mirrored currents does the
        decision. Delay is modelled as charge moved by the mirrored current difference.
-     - Transients of the hand sizing at tt and ss on the 1 pe and 2 pe pulses, in the first-block notes. The delay
-       bench on the extracted netlist at every corner comes with the benches (trig:spec:delay_od20 stays open until
-       then). The delay model check comes with chrel size.
+     - Transients of the hand sizing on the 1 pe and 2 pe pulses, in the first-block notes. The first block still
+       misses: 10.0 ns at tt and 11.3 ns at ss on the schematic, 14.3 and 16.9 ns after extraction, so
+       trig:spec:delay_od20 stays open. The delay bench on the extracted netlist comes with the benches, and the
+       delay model check with chrel size.
    * - R2
      - The input window was stated at tt only. At fs the pair sat in triode at a 0.30 V baseline and hysteresis fell
        below 1 mV. At sf a VTH of 0.44 V starved the tail to 5.2 uA.
@@ -46,15 +47,16 @@ First review of the plan
        four corners read above 12 mV, and at fs the pair's output conductance cancelled the positive feedback.
      - high
      - Hysteresis is taken from the tables at every corner, with output conductances included.
-     - Hysteresis from the ramp at all five corners in the first-block notes. The model against the ramp bench
-       comes with chrel size.
+     - Hysteresis from the ramp at all five corners in the first-block notes: 3.0 mV (fs) to 11.8 mV (ss), inside
+       the row with almost no margin at either end. The model against the ramp bench comes with chrel size.
    * - R5
      - The offset budget referred the load mismatch through 0.5 where it is about 1.1 at the trip point. Forty
        samples with 2/1 loads gave 14.7 to 17.1 mV.
      - high
      - Offset is referred at the trip point through gm/ID ratios, and loads and mirrors have 8 um2 or more each.
-     - The 40-sample offset estimate of the first-block notes. The offset row with 40 samples on the extracted
-       netlist comes with the ramp bench, and the model check with chrel size.
+     - The 40-sample offset estimate of the first-block notes misses at 24.2 mV, because the budget left out the
+       small latch devices (about 4 mV of sigma). The offset row with 40 samples on the extracted netlist comes
+       with the ramp bench, and the model check with chrel size.
    * - R6
      - 1 pe at 50 mV overdrive puts VTH below the baseline. A failed stretch measure in the same deck voids the
        binding delay figure.
