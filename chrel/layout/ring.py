@@ -37,25 +37,11 @@ def guard_ring(name, inner, kind, vias=(), bars=()):
     # CONTACTS ALONG THE RING
     cut = tech.CONTACT
     inset = tech.TAP_LICON
-    along = inset + tech.LI_LICON_END
-    for x in spread(outer.left + along, outer.right - along, cut, tech.LICON_SPACE):
-        drawing.box("licon", x, outer.bottom + inset, x + cut, outer.bottom + inset + cut)
-        drawing.box("licon", x, outer.top - inset - cut, x + cut, outer.top - inset)
-    for y in spread(inner.bottom + tech.LICON_SPACE - inset, inner.top - tech.LICON_SPACE + inset,
-                    cut, tech.LICON_SPACE):
-        drawing.box("licon", outer.left + inset, y, outer.left + inset + cut, y + cut)
-        drawing.box("licon", outer.right - inset - cut, y, outer.right - inset, y + cut)
+    _cuts(drawing, "licon", outer, inner, inset, inset + tech.LI_LICON_END, tech.LICON_SPACE)
     _frame(drawing, "li", outer, cut, inset)
 
     metal_inset = (width - tech.WIRE) // 2
-    along = metal_inset + tech.M1_MCON_END
-    for x in spread(outer.left + along, outer.right - along, cut, tech.MCON_SPACE):
-        drawing.box("mcon", x, outer.bottom + inset, x + cut, outer.bottom + inset + cut)
-        drawing.box("mcon", x, outer.top - inset - cut, x + cut, outer.top - inset)
-    for y in spread(inner.bottom + tech.MCON_SPACE - inset, inner.top - tech.MCON_SPACE + inset,
-                    cut, tech.MCON_SPACE):
-        drawing.box("mcon", outer.left + inset, y, outer.left + inset + cut, y + cut)
-        drawing.box("mcon", outer.right - inset - cut, y, outer.right - inset, y + cut)
+    _cuts(drawing, "mcon", outer, inner, inset, metal_inset + tech.M1_MCON_END, tech.MCON_SPACE)
     _frame(drawing, "met1", outer, tech.WIRE, metal_inset)
 
     for bottom, top in bars:
@@ -86,3 +72,14 @@ def side_centre(outer, side):
     """x of the centre line of the ring's left or right side."""
     half = tech.TAP_WIDTH // 2 // tech.GRID * tech.GRID
     return outer.left + half if side == "left" else outer.right - half
+
+
+def _cuts(drawing, layer, outer, inner, inset, along, space):
+    """Contacts on all four sides of a ring, inset from its outer edge."""
+    cut = tech.CONTACT
+    for x in spread(outer.left + along, outer.right - along, cut, space):
+        drawing.box(layer, x, outer.bottom + inset, x + cut, outer.bottom + inset + cut)
+        drawing.box(layer, x, outer.top - inset - cut, x + cut, outer.top - inset)
+    for y in spread(inner.bottom + space - inset, inner.top - space + inset, cut, space):
+        drawing.box(layer, outer.left + inset, y, outer.left + inset + cut, y + cut)
+        drawing.box(layer, outer.right - inset - cut, y, outer.right - inset, y + cut)
