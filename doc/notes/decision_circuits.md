@@ -1,0 +1,280 @@
+# Decision circuits with a current-ratio hysteresis
+
+We looked for a decision circuit whose hysteresis is set by a ratio of currents, so that the hysteresis no longer
+rides on the latching point of ct3's alpha. Every figure below comes from transistor-level ngspice runs of scratch
+netlists at schematic level, without layout parasitics, on the benches of the first block. The best circuit, hc-final,
+meets every binding row at the five corners and over the 40 tt mismatch samples, with small margins: 5.69 ns of delay
+at ss against 6 ns, 12.3 mV of offset against 15 mV and 38.7 uA against 40 uA. It misses the 11 mV offset aim. The
+cross-coupled pair on a tail of its own (candidate 1) and the single-ended mirror stage with Ih steered into A or B
+(candidate 2) miss the delay by 2 to 5.5 ns.
+
+In the final sizings that steer a fixed current Ih (hm-final and hc-final), the hysteresis stayed between 3.8 and
+8.6 mV at the five corners and over the 40 samples. It left that range only in attempts where the preamplifier left
+its normal operation, with a starved load or the pair in triode. The delay and the offset, not the hysteresis,
+decided between the circuits.
+
+## hc-final
+
+### Schematic
+
+The preamplifier keeps ct3's PMOS pair and NMOS diode loads, with three changes.
+
+- The pair is 80/0.5 with its bulk on VDD instead of on the common source S. The well then no longer follows S, so
+  the kickback on VTH falls from about 3.3 mV to 0.4 to 0.7 mV at 1 pe. The reverse body bias raises |Vth| of the pair,
+  which moves the lower window edge down, so the wider pair still fits the window at fs.
+- A long NMOS current source beside each diode (M19, M20) takes 3.6 uA of each 8.5 uA branch. The diodes then carry
+  the whole signal current on about 0.58 of the bias current. The mismatch of the diodes and of everything after them
+  is scaled down by that share, and a mirror ratio of 2 after them costs less current. Below a share of about 0.5 the
+  diode on the low side starves on the 2 pe pulse (60 mV below VTH at rest), and the 2 pe delay then grows to 10 to
+  14 ns.
+- The loads and mirrors use L = 0.85 um. This length is the trade between the A and B pole and the offset.
+
+The gain stage is candidate 2's. M8 sinks twice the A current from node C, and M9, M10 and M11 return
+twice the B current into C through a PMOS mirror. The hysteresis current Ih (M6, 0.6 uA) is steered by OUT into
+D (OUT low, which lowers the current into C) or by E straight into C (OUT high). The hysteresis is then 2 Ih over the
+transconductance into C, a ratio of currents over gm/ID of the pair. Steering at C rather than at A and B closes the
+positive feedback without the A and B pole.
+
+Node C has two more parts. An NMOS follower M21 on a two-diode replica (M23 and M24, biased by M22) stops C at
+0.21 to 0.31 V while OUT is low, instead of 0.02 V, so C travels less after the trip. The first inverter has a 1 uA PMOS current
+source as its load (M15), so it switches where M14 carries 1 uA. This threshold sits close above the clamp level at
+every corner and gives almost no systematic offset (within 0.8 mV at the five corners). With a CMOS first inverter
+on an lvt NMOS the clamp still conducted at the threshold and shifted both trip points, by up to 10 mV at ff.
+
+| device | model | W/L per finger (um) | nf | D, G, S, B | role |
+|---|---|---|---|---|---|
+| MB | pfet_01v8_lvt | 4 / 1 | 2 | IBIAS, IBIAS, VDD, VDD | reference diode, 2 uA |
+| M5 | pfet_01v8_lvt | 4 / 1 | 17 | S, IBIAS, VDD, VDD | tail, 17 uA |
+| M1, M2 | pfet_01v8_lvt | 10 / 0.5 | 8 | A (B), VIN (VTH), S, VDD | input pair, 80/0.5 |
+| M3, M4 | nfet_01v8_lvt | 3.74 / 0.85 | 1 | A (B), A (B), VSS, VSS | diode loads |
+| M7 | pfet_01v8_lvt | 4 / 1 | 1 | N, IBIAS, VDD, VDD | bias of the current sources, 1 uA |
+| M18 | nfet_01v8_lvt | 0.5 / 4 | 1 | N, N, VSS, VSS | bias diode |
+| M19, M20 | nfet_01v8_lvt | 1.8 / 4 | 1 | A (B), N, VSS, VSS | current sources beside the loads, 3.6 uA |
+| M8 | nfet_01v8_lvt | 3.74 / 0.85 | 2 | C, A, VSS, VSS | mirror of A into C, ratio 2 |
+| M9 | nfet_01v8_lvt | 3.74 / 0.85 | 2 | D, B, VSS, VSS | mirror of B into D, ratio 2 |
+| M10 | pfet_01v8_lvt | 2.2 / 1 | 2 | D, D, VDD, VDD | PMOS mirror diode |
+| M11 | pfet_01v8_lvt | 2.2 / 1 | 2 | C, D, VDD, VDD | PMOS mirror output |
+| M6 | pfet_01v8_lvt | 2.5 / 1 | 1 | H, IBIAS, VDD, VDD | hysteresis current Ih, 0.6 uA |
+| M12 | pfet_01v8 | 0.42 / 0.15 | 1 | D, OUT, H, VDD | steers Ih into D while OUT is low |
+| M13 | pfet_01v8 | 0.42 / 0.15 | 1 | C, E, H, VDD | steers Ih into C while OUT is high |
+| M22 | pfet_01v8_lvt | 1 / 1 | 1 | VCL, IBIAS, VDD, VDD | clamp bias, 0.25 uA |
+| M23 | nfet_01v8_lvt | 1 / 0.15 | 1 | VCL, VCL, X, VSS | clamp replica, upper diode |
+| M24 | nfet_01v8_lvt | 1 / 0.15 | 1 | X, X, VSS, VSS | clamp replica, lower diode |
+| M21 | nfet_01v8_lvt | 0.42 / 1 | 1 | VDD, VCL, C, VSS | clamp follower on C |
+| M14 | nfet_01v8_lvt | 2 / 0.15 | 1 | E, C, VSS, VSS | first inverter |
+| M15 | pfet_01v8_lvt | 4 / 1 | 1 | E, IBIAS, VDD, VDD | its current-source load, 1 uA |
+| M16, M17 | nfet_01v8, pfet_01v8 | 1 / 0.15, 3 / 0.15 | 1 | OUT, E, VSS (VDD), VSS (VDD) | output inverter |
+
+The netlist is HC_FINAL in benches/explore/circuits.py. Every device is a kit MOS, and no m= is used.
+
+### Figures at the five corners
+
+`python benches/explore/run.py hc-final delay,ramp,supply,window --corners tt,ss,ff,sf,fs --tag confirm`
+
+| figure | tt | ss | ff | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| td_1pe_od20_ns | 5.15 | 5.62 | 4.74 | 5.51 | 5.24 | 6 max |
+| td_2pe_od20_ns | 5.12 | 5.69 | 4.74 | 5.52 | 5.07 | 6 max |
+| hyst_mv | 4.51 | 4.71 | 4.24 | 3.99 | 5.81 | 3 to 12 |
+| trip_up_mv / trip_down_mv | 2.21 / -2.30 | 2.11 / -2.60 | 2.58 / -1.66 | 2.81 / -1.17 | 2.41 / -3.40 | |
+| offset_mv (no mismatch) | -0.04 | -0.24 | 0.46 | 0.82 | -0.49 | |
+| idd_low_ua / idd_high_ua | 35.13 / 37.13 | 35.05 / 36.97 | 34.14 / 36.25 | 33.08 / 34.95 | 36.54 / 38.66 | 40 max |
+| window_low_v | 0.094 | 0.116 | 0.054 | -0.092 | 0.286 | 0.35 or less |
+| window_high_v | 0.724 | 0.728 | 0.696 | 0.592 | 0.856 | 0.43 or more |
+| kick_1pe_mv / kick_2pe_mv | 0.58 / 0.99 | 0.71 / 1.23 | 0.43 / 0.79 | 0.48 / 0.87 | 0.67 / 1.11 | 2 (stretch) |
+
+The kick figures are the delay bench's own, not a kickback bench. The supply is larger with OUT high, partly
+because the first inverter's load then carries its 1 uA.
+
+### Offset and hysteresis over the 40 samples
+
+`python benches/explore/run.py hc-final ramp --corners tt --samples 40 --tag confirm`
+
+| figure | value |
+|---|---|
+| offset mean, sigma | -0.98 mV, 3.76 mV |
+| abs(mean) + 3 sigma | 12.26 mV (limit 15, aim 11) |
+| offset range | -11.09 to 6.83 mV |
+| hysteresis mean, sigma | 4.60 mV, 0.37 mV |
+| hysteresis range | 3.78 to 5.65 mV, no sample below 3 or above 12 |
+
+The same circuit with its devices written in another order (attempt ga below) gave a mean of -0.34 mV and a sigma of
+4.13 mV, so 12.73 mV, which means the mismatch draws of a seed follow the order of the instances. The two draws
+differ by about the 11 % that 40 samples allow. A Pelgrom sum at the operating point gives a sigma of 4.3 mV, made of the pair
+(2.4 mV), the diodes (2.5 mV), M8 and M9 (1.8 mV), M10 and M11 (1.8 mV) and the current sources (0.5 mV).
+
+### Area
+
+hc-final has 213.5 um2 of gate area in 25 devices and 60 fingers, against 187 um2 in 16 devices for the first
+block, whose drawn bounding box is 776 um2. Scaled by gate area this gives about 890 um2, and scaled by device count
+about 1210 um2. Both lie under 1500 um2. The floorplan draws only ct3, so no layout was drawn. The pair's well is now
+on VDD, so the pair could share a well with the other PMOS instead of having its own.
+
+### What limits it
+
+- Delay. After the trip the drive into C is about 1 uA at 10 to 15 mV of overdrive, and C must climb from the clamp
+  level to the first inverter's threshold. The A and B pole and the D pole add about 1 ns. The margin at ss is
+  0.31 ns at schematic level, and the wiring on A, B, C and D will take part of it.
+- Offset. The diodes and mirrors at L = 0.85 um carry most of the sigma. Lengthening them to 1 um should lower the
+  offset (its samples were not run) but put the delay over 6 ns at ss and sf (attempt gb). On the f3 sizing a wider
+  pair (WL 58 um2) lowered the offset from 14.4 to 13.7 mV for 0.36 ns more delay at sf (attempt h1).
+- Supply. 38.7 uA at fs leaves 1.3 uA. The diode share, and with it the mirror current, cannot fall much further
+  without starving the 2 pe case.
+
+### Departures from the architecture
+
+- The pair's bulk sits on VDD, not on its common source. The no_guard_ring fault assumes the pair's well is a net of
+  its own, which no longer holds, so that fault would need another target.
+- The current sources beside the loads, the clamp and its replica and the current-source load of the first inverter
+  are new bias branches from IBIAS.
+- The tool's ct3 topology and floorplan know none of these devices. hc-final needs a topology of its own, with the
+  matched groups M1 and M2, M3 and M4, M8 and M9, M10 and M11 and M19 and M20, before the tool can size and draw it.
+
+### Corner crossings at 1.14 V
+
+These are outside the five corners and gate nothing here. We ran them once with `--vdd 1.14 --temp T --pulses 1`.
+
+| crossing | td_1pe_od20_ns | hyst_mv | idd_ua | window (V) |
+|---|---|---|---|---|
+| ss, 85 C | 6.09 | 4.81 | 36.14 | 0.128 to 0.666 |
+| sf, -40 C | 7.46 | 3.72 | 24.40 | -0.196 to 0.416 |
+| sf, 85 C | 5.61 | 4.30 | 37.16 | 0.016 to 0.622 |
+| fs, -40 C | 6.13 | 5.05 | 34.12 | 0.182 to 0.680 |
+| fs, 85 C | 5.78 | 9.05 | 41.09 | 0.396 to 0.882 |
+
+Four crossings fail. The delay is over 6 ns at ss 85 C, sf -40 C and fs -40 C. The window closes at 0.416 V at
+sf -40 C, as it did for the first block. At fs 85 C the window opens at 0.396 V and the supply reaches 41.1 uA.
+
+## Candidate 2 as planned: hm-final
+
+The preamplifier is ct3's (pair 40/1 with its bulk on S, loads 8/1, tail 18 uA). M8 sinks the A current from C, M9
+and the PMOS mirror M10 and M11 return the B current into C, and OUT and E steer Ih (0.25 uA) into A or B, so that
+the hysteresis is about 2 Ih over gm of the pair. Two inverters follow C.
+
+| device | model | W/L per finger (um) | nf | D, G, S, B |
+|---|---|---|---|---|
+| MB | pfet_01v8_lvt | 4 / 1 | 2 | IBIAS, IBIAS, VDD, VDD |
+| M5 | pfet_01v8_lvt | 4 / 1 | 18 | S, IBIAS, VDD, VDD |
+| M1, M2 | pfet_01v8_lvt | 5 / 1 | 8 | A (B), VIN (VTH), S, S |
+| M3, M4 | nfet_01v8_lvt | 4 / 1 | 2 | A (B), A (B), VSS, VSS |
+| M8, M9 | nfet_01v8_lvt | 4 / 1 | 2 | C (D), A (B), VSS, VSS |
+| M10 | pfet_01v8_lvt | 4 / 1 | 1 | D, D, VDD, VDD |
+| M11 | pfet_01v8_lvt | 4 / 1 | 1 | C, D, VDD, VDD |
+| M6 | pfet_01v8_lvt | 1 / 1 | 1 | H, IBIAS, VDD, VDD |
+| M12 | pfet_01v8 | 0.42 / 0.15 | 1 | A, OUT, H, VDD |
+| M13 | pfet_01v8 | 0.42 / 0.15 | 1 | B, E, H, VDD |
+| M14 | nfet_01v8_lvt | 1 / 0.15 | 1 | E, C, VSS, VSS |
+| M15 | pfet_01v8 | 0.42 / 1 | 1 | E, C, VDD, VDD |
+| M16, M17 | nfet_01v8, pfet_01v8 | 1 / 0.15, 2 / 0.15 | 1 | OUT, E, VSS (VDD), VSS (VDD) |
+
+`python benches/explore/run.py hm-final delay,ramp,supply,window --corners tt,ss,ff,sf,fs --tag confirm` and
+`python benches/explore/run.py hm-final ramp --corners tt --samples 40 --tag confirm`:
+
+| figure | tt | ss | ff | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| td_1pe_od20_ns | 8.94 | 9.83 | 8.11 | 9.29 | 9.04 | 6 max |
+| td_2pe_od20_ns | 8.66 | 9.55 | 7.84 | 9.08 | 8.70 | 6 max |
+| hyst_mv | 6.91 | 6.77 | 7.91 | 6.04 | 8.31 | 3 to 12 |
+| offset_mv (no mismatch) | -1.94 | -1.02 | -2.85 | -0.91 | -3.64 | |
+| idd_ua | 37.12 | 37.82 | 35.74 | 33.59 | 39.51 | 40 max |
+| window (V) | 0.136 to 0.610 | 0.160 to 0.616 | 0.098 to 0.588 | -0.042 to 0.484 | 0.320 to 0.736 | 0.35 to 0.43 |
+| kick_1pe_mv | 3.36 | 3.47 | 3.19 | 3.02 | 3.31 | 2 (stretch) |
+
+Over the 40 samples the offset is -2.16 mV of mean and 6.57 mV of sigma, so 21.9 mV, and the hysteresis is
+6.93 mV of mean and 0.65 mV of sigma (5.81 to 8.58 mV). The gate area is 202 um2, about 830 to 840 um2 drawn by
+either scaling.
+
+It misses the delay by 2.1 to 3.8 ns and the offset by 6.9 mV. A and B carry 16 um2 of load and mirror gate each,
+which puts a pole of about 0.75 ns there (estimated from the operating point). C rests at 0.06 to 0.10 V and must
+climb about 0.6 V on about 1 uA. The kickback of 3.0 to 3.5 mV is worth about 0.8 ns at the 1 pe slope. Four matched
+groups (pair, loads, mirrors, PMOS mirror) add up to the 6.6 mV sigma.
+
+## Candidate 1 as planned: ht-final
+
+ct3 with the cross-coupled PMOS pair M12 and M13 on a tail of its own (M7, Ih), and ct3's diodes M10 and M11 taking
+the rest of the mirrored current.
+
+| device | model | W/L per finger (um) | nf | D, G, S, B |
+|---|---|---|---|---|
+| MB | pfet_01v8_lvt | 4 / 1 | 2 | IBIAS, IBIAS, VDD, VDD |
+| M5 | pfet_01v8_lvt | 4 / 1 | 16 | S, IBIAS, VDD, VDD |
+| M1, M2 | pfet_01v8_lvt | 5 / 1 | 8 | A (B), VIN (VTH), S, S |
+| M3, M4 | nfet_01v8_lvt | 4 / 1 | 2 | A (B), A (B), VSS, VSS |
+| M8, M9 | nfet_01v8_lvt | 4 / 1 | 2 | C (D), A (B), VSS, VSS |
+| M10, M11 | pfet_01v8_lvt | 1 / 0.5 | 1 | C (D), C (D), VDD, VDD |
+| M7 | pfet_01v8_lvt | 4 / 1 | 12 | T, IBIAS, VDD, VDD |
+| M12, M13 | pfet_01v8_lvt | 2 / 0.5 | 1 | C (D), D (C), T, VDD |
+| M14, M15 | nfet_01v8, pfet_01v8 | 1 / 0.15, 0.42 / 0.15 | 1 | E, C, VSS (VDD), VSS (VDD) |
+| M16, M17 | nfet_01v8, pfet_01v8 | 1 / 0.15, 2 / 0.15 | 1 | OUT, E, VSS (VDD), VSS (VDD) |
+
+`python benches/explore/run.py ht-final delay,ramp,supply,window --corners tt,ss,ff,sf,fs --tag confirm`:
+
+| figure | tt | ss | ff | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| td_1pe_od20_ns | 9.81 | 11.49 | 8.44 | 10.72 | 9.28 | 6 max |
+| td_2pe_od20_ns | 9.42 | 11.05 | 8.11 | 10.51 | 8.72 | 6 max |
+| hyst_mv | 6.19 | 11.35 | 2.47 | 6.88 | 4.31 | 3 to 12 |
+| idd_ua | 32.76 | 33.38 | 31.51 | 30.11 | 34.75 | 40 max |
+| window (V) | 0.130 to 0.618 | 0.154 to 0.624 | 0.094 to 0.594 | -0.048 to 0.492 | 0.312 to 0.744 | 0.35 to 0.43 |
+
+The flip needs a cross-coupled transconductance above the diodes' conductance. The diodes carry the mirrored
+current less Ih, so the pair only latches once Ih is most of the mirrored current (12 uA of 16 uA). Then the
+hysteresis is again set by the latching point, and it spreads as widely as the first block's (2.5 to 11.4 mV).
+With Ih of 4 or 8 uA there was no hysteresis (0.2 to 0.3 mV), and with weak diodes (0.42/2) C and D both fell to
+VSS and OUT never rose. We stopped after this short look, so no mismatch samples were run. The gate area is
+236 um2, about 830 to 980 um2 drawn.
+
+## Attempts
+
+Each attempt is a set of `--set DEVICE.FIELD=VALUE` changes on one of the bases hm, ht, hb, hc or hr in
+circuits.py, run under its own tag. Its netlist stays in build/explore/CANDIDATE/TAG/block.spice. Delays are the
+larger of the 1 pe and 2 pe figures unless a pulse is named.
+
+| tag | change | delay (ns) | hysteresis (mV) | offset, 40 samples (mV) | what limited it |
+|---|---|---|---|---|---|
+| hm base | candidate 2, PMOS mirror 2/2 | 16.0 tt, 2 pe no edge | 8.8 | | M9 in triode, D at 0.2 V |
+| hm p4_1, p8_2 | PMOS mirror 4/1 or 8/2 | 10.4, 13.4 tt | 8.8, 8.9 | | D pole |
+| hm a1 to a4 | lvt first inverter, Ih 0.25 uA, weak inverter PMOS, tail 18 uA | 8.9 to 9.3 tt | 6.6 to 7.6 | 21.9 (a3) | C travel, A and B pole |
+| ht t1 to t4 | Ih 1 to 4 uA, diodes 0.42/2 | no edge | none | | C and D at VSS |
+| ht u4, u8, u12 | Ih 4, 8, 12 uA, diodes 1/0.5 | no edge, 10.9, 11.5 ss | 0.2, 0.2, 4.3 to 11.4 | | latching point |
+| hb b1 to b3 | current sources beside the loads, share 0.43, mirror ratio 2.4 | 8.4 to 10.4 tt, 9.1 ss | 6.9 to 8.4 | | 41.9 uA at ss, A pole |
+| hb e3 | loads and mirrors at L 0.5 | 6.4 tt | | | offset (not run) |
+| hc c1 to c3 | Ih steered into C or D | 8.3 to 8.6 tt | 5.6 to 7.4 | | A, B and D poles |
+| hc grid | share 0.15 to 0.4, L 0.7 or 1, ratio 1.5 or 2.5 | 7.4 to 13.0 tt | 5 to 33 | 12.7 (0.4, 0.7, 2.5), 10.9 (0.4, 1, 2.5) | share 0.15 starves, 0.4 starves on 2 pe (13.6 ns sf) |
+| hc r3 | share 0.55, L 0.7, ratio 2, tail 16 uA | 7.3 tt, 7.7 sf | 5.2 to 5.6 | 17.0 | C travel |
+| hc k1, k4 to k7 | clamp on C | 5.7 to 6.5 tt, 6.9 to 7.2 ss | 3.9 to 7.3 | | clamp gave -3 to -42 mV of systematic offset |
+| hc m1 to m3, q1 to q3 | clamp with a CMOS first inverter, lvt or not | 6.7 to 8.2 ss, 10.4 sf (q1) | 4.3 to 7.3 | | C travel, 2 pe starves at share 0.45 (q1) |
+| hc p2, p15 | m1 with L 1 or 0.85 | 8.3, 7.7 ss | 5.1 to 5.5 | | delay |
+| hr r1 to r10 | C tied to D through a triode NMOS, PMOS read-out | 6.8 to 11.5 tt | 5.4 to 5.5 | | read-out skew gave -4 mV |
+| hc w1 | pair 80/0.5, bulk on S | 6.3 ss | 4.5 to 10.5 | | window opens at 0.414 V at fs |
+| hc w4, w5, w6 | pair 80/0.5, 60/0.75, 40/1, bulk on VDD | 5.9, 6.0, 6.3 ss | 3.8 to 5.8 | 16.0 (w4) | offset mean -2.6 mV |
+| hc y1, y2 | w4 with a second clamp follower on D | 6.0 ss | 3.7 to 5.7 | | offset unchanged (-2.3 mV at tt) |
+| hc z1, z2, z3 | w4 without the clamp, with a plain first inverter, with the bulk on S (ramp at tt only) | | 4.5 to 4.8 | | offset -1.0, -1.0, -2.4 mV, so about 1.4 mV came from the clamp near the lvt inverter's threshold |
+| hc c21a to c21c | w4 with the clamp lowered | 6.0 to 6.3 ss | 4.5 to 4.6 | | offset -1.6 to -1.9 mV at tt |
+| hc x1, x2 | w4 with L 0.85 or 1 | 6.3, 7.0 ss | 4.3 to 4.5 | 14.6 (x1) | delay |
+| hc e1 to e6 | first inverter with a 1 uA current-source load, clamp raised | 5.4 to 6.0 ss | 3.8 to 4.3 | | hysteresis near 3.8 mV |
+| hc f1, f3 | e6 with L 0.85 or 0.7, Ih 0.55 uA | 6.02, 5.52 sf | 3.9 to 5.7 | 13.0, 14.4 | delay at sf, offset |
+| hc h1, h2 | f3 with pair WL 58 um2, larger clamp | 5.9, 5.6 sf | 4.0 to 4.4 | 13.7, 14.5 | delay, offset |
+| hc i1 to i3 | f1 with M17 3 um, or tail 17 uA and 1 uA bias branch | 5.7 to 5.8 sf | | | |
+| hc j1 to j3 | f1 with both, five corners | 5.64 ss | 3.7 to 5.3 | | hysteresis 3.7 mV at sf |
+| hc ga, gb | f1 with both, Ih 0.6 uA, L 0.85 or 1 | 5.69 ss, 6.29 ss | 4.1 to 5.8 | 12.7 (ga) | ga became hc-final |
+
+## Runner
+
+`python benches/explore/run.py CANDIDATE MEASURES --corners LIST [--samples N] [--pulses 1,2] [--vdd V] [--temp T]
+[--set DEVICE.FIELD=VALUE] --tag TAG` writes the netlist from circuits.py and calls the delay, ramp, supply and
+window measures of chrel.first on it, with first's deck writing, `.spiceinit`, corner handling, mismatch seeds 1 to
+N and figure extraction, each run on one ngspice thread and at most three at once. Runs go under
+build/explore/CANDIDATE/TAG/. The decks in benches/explore are those of benches/first with the cell renamed, and
+the delay deck also writes probe.dat with A, B, E and S for looking at one delay run. benches/explore/sizes.py turns a share, a length and a mirror ratio into `--set` values for hc and prints
+the Pelgrom sum used above. The runner adds no figure extraction to what chrel.first already holds, and
+tests/test_explore.py covers the netlist writing, the settings and the finger split.
+
+## Not run
+
+- No layout, extraction or `signoff run` of any candidate, so every delay lacks wiring and junction parasitics.
+- The delay_small, kickback, line and range benches, the 0.1 mV/us ramp and the 200-sample runs.
+- Delay under mismatch, and mismatch samples at any corner but tt.
+- Mismatch samples of ht-final and of most attempts (the table lists those run).
+- The crossings for hm-final and ht-final, and for hc-final the 2 pe pulse, ss at -40 C, ff at 85 C, tt at 1.26 V
+  and the swapped passive corners.
