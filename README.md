@@ -41,5 +41,6 @@ together with the bench conditions, and a test keeps the two equal.
 | `python3 -m chrel layout out/trig` | out/trig/design.toml | out/trig/trig.gds, prints the bounding-box area |
 | `python3 -m chrel.first MEASURE --corner C` | the design file, specs/trigger.toml, benches/first | schematic-level runs of the first block under build/first, figures as `name = number` |
 
-Notes on the measurements of the first block are in doc/notes, and the design review table is in
-doc/design_review.rst.
+The measurements of the first block, before and after extraction, are in doc/notes/first_block.md. The first
+block misses the delay and offset rows, and doc/notes/decision_circuits.md records the schematic-level search for a
+decision circuit that meets them. The design review table is in doc/design_review.rst.
