@@ -11,7 +11,6 @@ from chrel import first
 from chrel import spec as spec_file
 import circuits
 
-first.BENCHES = Path(__file__).resolve().parent
 MEASURES = ("delay", "ramp", "supply", "window")
 
 
@@ -38,6 +37,7 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     args = parser.parse_args(argv)
 
+    first.BENCHES = Path(__file__).resolve().parent
     design, table = block(args.candidate, args.set)
     spec = spec_file.load(ROOT / "specs" / "trigger.toml")
     root = ROOT / "build" / "explore" / args.candidate / args.tag
