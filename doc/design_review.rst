@@ -67,7 +67,7 @@ First review of the plan
      - The further sizings have configurations of their own names, and a locked list with rows for trig alone
        would refuse their pending rows.
      - medium
-     - The locked list holds the row trig*:*.
+     - The locked list holds the row ``trig*:*``.
      - ``signoff lock`` in CI, through ``signoff run``.
    * - R8
      - ct3-native followers of 4/0.5 give 8.5 mV of sigma alone, and sized for offset their shift reaches
@@ -138,3 +138,128 @@ from VTH. It did not happen on the first block: C rests at 0.32 V (sf) to 0.55 V
 33 nA at most, 0.24 uA at the fs, 85 C, 1.14 V crossing. The supply runs use the case's definition all the same
 (VTH 20 mV above the baseline, VIN at the baseline for OUT low and at VTH + 20 mV for OUT high), and the open row
 trig:spec:supply_current carries it for the supply bench.
+
+Review of the proposed decision circuit
+---------------------------------------
+
+The first block misses the delay and offset rows by a wide margin, and doc/notes/decision_circuits.md proposes a
+change of the decision circuit, hc-final. It keeps the ct3 preamplifier but puts the pair's bulk on VDD, adds
+current sources beside the diode loads, replaces the latch by a single-ended mirror stage at C with a hysteresis
+current steered by OUT and E, clamps C and gives the first inverter a current-source load. At schematic level it
+meets every binding row at the five corners with thin margins. The change is not built. It went through a design
+review before any of it enters the tool, which hunted failures in ordinary operation, in limits and mode changes,
+and in the budgets.
+
+Every run below is a transistor-level ngspice run of the hc-final schematic, without layout parasitics, made with
+``python benches/review/drive.py hc-final MEASURE ...`` (written ``drive`` below) or
+``python benches/explore/run.py``. The driver adds the line, range and power-up benches, gate-source shifts and
+ideal wiring capacitors to a copy of the block. The correlation in H1 was computed once from the runs mc_delay and
+mc_ramp with a scratch script that is not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - H1
+     - Delay under mismatch fails before any wiring. Over the 40 tt samples the 1 pe delay has a mean of 4.98 ns
+       and a maximum of 7.27 ns, with 6 samples over 6 ns (2 pe: 4 over). The delay follows the rising trip point
+       at about 0.25 ns per mV, so a 3 sigma offset of 11 mV costs about 2.8 ns.
+     - high
+     - Leave room for the trip-point spread in the nominal delay, or shrink the offset. The delay model carries
+       the offset spread (R12).
+     - ``drive delay --corners tt --samples 40 --tag mc_delay``. The own row delay_od20_mismatch with the delay
+       bench.
+   * - H2
+     - The schematic margin does not survive wiring. With ct3's extracted 9.0 fF on C and 8.3 fF on D added, the
+       delay reads 5.98 ns at tt, 6.66 ns at ss and 6.45 ns at sf, and 6.93 ns at ss with 5 fF more on A and B and
+       3 fF on E.
+     - high
+     - Carry about 9 fF of wiring on each decision node in the sizing and keep 1 ns of schematic margin at ss and
+       sf, or draw and extract before adopting.
+     - ``drive delay --corners tt,ss,sf --cap C=9 --cap D=8.3 --tag wire_cd`` and the same with
+       ``--cap A=5 --cap B=5 --cap E=3``. The delay row on the extracted netlist.
+   * - H3
+     - The 2 pe pulse starves the B branch at -40 C. VIN rests 60 mV below VTH, B falls to 0.23 V and D to VDD,
+       and the 2 pe delay reads 14.5 ns at ss and 15.3 ns at sf with 1.14 V, and 10.7 ns at ss, 9.2 ns at sf and
+       6.6 ns at tt with 1.2 V.
+     - high
+     - Set the diode share at the coldest, highest-threshold case, or use a sink that follows the branch current,
+       or keep a small current in the B side.
+     - ``drive delay --corners ss,ff,sf,fs,tt --temp -40 --pulses 2 --tag cold_2pe`` and the 1.14 V runs. The
+       crossing runs with both pulses (chrel:crossings).
+   * - H4
+     - The supply reads 42.0 uA at ff, 85 C and 1.14 V, and 42.3 uA (fs) and 43.3 uA (ff) at 85 C and 1.26 V.
+       The mirrors at ratio 2 carry about 20 uA, and their share grows at hot and fast corners.
+     - high
+     - Lower the mirrored or tail current, or hold the current sources' share at hot, fast corners.
+     - ``drive supply --corners ff --vdd 1.14 --temp 85 --tag x_ff_85`` and the 1.26 V runs. The supply bench at
+       the crossings.
+   * - H5
+     - The offset of 12.3 mV lies close to 15 mV for one draw. An extracted netlist lists its devices in another
+       order and gets other draws (12.3 and 12.7 mV were seen). With the plan's Pelgrom sum of 4.3 mV of sigma, a
+       40-sample estimate exceeds 15 mV about one time in five (calculated, not run).
+     - medium
+     - Size for the 11 mV aim.
+     - ``drive ramp --corners tt --samples 40 --tag mc_ramp``. The offset row on the extracted netlist.
+   * - H6
+     - With the pair's bulk on VDD, the floorplan leaves no well space between p-groups on the same rail, so the
+       pair's well would merge with the bias well and stay tapped without its own ring. no_guard_ring would then
+       pass LVS (reasoned from the floorplan code, not run).
+     - medium
+     - Keep the pair in a well that only its own ring taps, or move the fault to a ring that is the only tap of
+       its well.
+     - A layout test that the pair's well is a shape of its own, and the fault in ``signoff run``.
+   * - H7
+     - no_cross_pair has no target, because hc-final has no cross-coupled pair. Removing the hysteresis current
+       (M6, M12, M13) gives 0.12 to 0.31 mV with one clean crossing each way.
+     - medium
+     - Redefine the fault as the removal of M6, M12 and M13, expected 0.1 to 0.3 mV.
+     - ``drive ramp --corners tt,ss,ff,sf,fs --set M6.drop=1 --set M12.drop=1 --set M13.drop=1 --tag no_ih``.
+   * - H8
+     - The area estimate starts from 776 um2, but the first block is drawn at 866.7 um2. Scaled by device count
+       this gives 1354 um2 against the 1500 um2 limit, before the new matched groups and the 4 um devices.
+     - medium
+     - Draw hc-final before adopting it.
+     - The area row on a drawn hc-final.
+   * - H9
+     - At a threshold 140 mV above the baseline (printed only) OUT never rises at ss, 1.14 V, -40 C, where
+       VTH + 20 mV lies above the window top of 0.462 V, and takes 20.7 ns at sf, 1.14 V, -40 C. The 4 pe
+       kickback reads up to 2.2 mV.
+     - low
+     - Print the window edge beside these figures and give the usable threshold range per corner in the
+       datasheet.
+     - ``drive delay --corners tt,ss,ff,sf,fs --pulses 4 --tag 4pe_od20`` and the 1.14 V run.
+   * - H10
+     - At power-up at sf, with VIN 10 mV below VTH, OUT rises to 0.90 V for 30 ns before it settles low.
+     - low
+     - State the power-up behaviour, or hold OUT low until the bias settles.
+     - ``drive powerup --corners tt,ss,ff,sf,fs --vth-mv 20 --vin-mv -10 --tag powerup-10``. A power-up bench.
+   * - H11
+     - OUT falls 9.4 to 21.5 ns after VIN drops below VTH, because E rises on the 1 uA load of the first
+       inverter. No row covers it, but it sets the dead time.
+     - low
+     - Measure it for the datasheet and the behavioural model, or strengthen the pull-up once OUT is high.
+     - The falling edges of the delay runs above.
+   * - H12
+     - half_width_input gives -25 to -32 mV on hc-final, not about -65 mV. It still fails the offset row inside
+       the ramp's span.
+     - low
+     - Update the expected value.
+     - ``drive ramp --corners tt,ss,ff,sf,fs --set M1.w=5 --tag half_width``.
+
+These cases were run and found sound: one flip each way in the range sweep at every corner with
+VTH at both ends of the span, no false toggle on 60 mV supply steps at the five corners and three 1.14 V
+crossings, the 5 and 30 mV overdrives, tt at 1.26 V, shifts of about 3 sigma on the clamp, the first inverter and
+the steering switches (offset and hysteresis move by less than 1.5 mV), and the hysteresis over the 40 tt samples
+(3.49 to 5.71 mV on mean +/- 3 sigma, which closes R11 for this circuit). Not checked: layout, extraction and
+``signoff run``, mismatch at corners other than tt, the swapped passive corners (the schematic has no resistor or
+capacitor), the 0.1 mV/us ramp and the 200-sample runs.
+
+The four high findings stand against adopting hc-final as it is. The next sizing must take the cold 2 pe case,
+the hot and fast supply, the trip-point spread in the delay and about 9 fF of wiring on each decision node into
+its budget before the change is drawn.
