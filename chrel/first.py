@@ -36,7 +36,6 @@ WINDOW_STEP = 0.002
 RAMP_STEP = 1e-9
 RAMP_MAX_STEP = 100e-9
 NO_HYSTERESIS_MV = 0.5
-DELAY_LIMIT_NS = 6.0
 TAIL_DROP = 0.90  # printed edge where the tail current is down to this share of its value at the lower edge
 
 # log lines that void a run
@@ -411,7 +410,8 @@ def measure_delay(context):
             figures[_sample_name(run, f"peak_{count}pe_mv")] = (found["peak_v"] - bench["baseline_v"]) * 1e3
         if context.samples and delays:
             figures |= statistics_of(f"td_{count}pe_od20_ns", delays)
-            figures[f"td_{count}pe_od20_over_limit"] = sum(delay > DELAY_LIMIT_NS for delay in delays)
+            limit = context.spec.rows["delay_od20"]["max"]
+            figures[f"td_{count}pe_od20_over_limit"] = sum(delay > limit for delay in delays)
         if context.samples:
             figures[f"td_{count}pe_od20_missing"] = len(runs) - len(delays)
     if not context.samples:
@@ -512,8 +512,9 @@ def _trips(context, bench_name, params, vth):
         figures |= statistics_of("hyst_mv", hysteresis)
         figures["offset_3sigma_mv"] = abs(figures["offset_mv_mean"]) + 3 * figures["offset_mv_sigma"]
         figures["hyst_none"] = sum(value < NO_HYSTERESIS_MV for value in hysteresis)
-        figures["hyst_below_3mv"] = sum(value < 3 for value in hysteresis)
-        figures["hyst_above_12mv"] = sum(value > 12 for value in hysteresis)
+        row = context.spec.rows["hysteresis"]
+        figures["hyst_below_min"] = sum(value < row["min"] for value in hysteresis)
+        figures["hyst_above_max"] = sum(value > row["max"] for value in hysteresis)
     if context.samples:
         figures["samples_missing"] = len(runs) - len(samples)
     return figures, failures

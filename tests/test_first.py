@@ -320,11 +320,26 @@ def test_ramp_statistics(monkeypatch, context):
     figures, failures = first.measure_ramp(context)
     assert not failures
     assert figures["hyst_none"] == 1
-    assert figures["hyst_below_3mv"] == 1
+    assert figures["hyst_below_min"] == 1
     assert figures["offset_3sigma_mv"] == pytest.approx(
         abs(figures["offset_mv_mean"]) + 3 * figures["offset_mv_sigma"]
     )
     assert figures["hyst_mv_min"] < figures["hyst_mv_max"]
+
+
+def test_hysteresis_counts_just_past_each_limit(monkeypatch, context):
+    context.samples = 4
+    halves = {1: 0.00145, 2: 0.00155, 3: 0.00595, 4: 0.00605}  # hysteresis 2.9, 3.1, 11.9, 12.1 mV
+
+    def writer(run):
+        half = halves[run.seed]
+        write_table(run.folder / "ramp.dat", ["vin", "out"], ramp_rows(run.params["vth"], half, -half, steps=8000))
+
+    fake_simulate(monkeypatch, writer)
+    figures, failures = first.measure_ramp(context)
+    assert not failures
+    assert figures["hyst_below_min"] == 1
+    assert figures["hyst_above_max"] == 1
 
 
 def test_window_margins(monkeypatch, context):
