@@ -53,3 +53,11 @@ def test_override_refuses_bad_settings(setting, error):
 def test_split_keeps_fingers_at_or_below_four_um(width, expected):
     finger, count = sizes.split(width)
     assert (round(finger, 3), count) == expected
+
+
+def test_hc2_keeps_the_order_of_hc_final_and_appends_the_keepers():
+    names = list(circuits.CANDIDATES["hc2"])
+    assert names[:len(circuits.HC_FINAL)] == list(circuits.HC_FINAL)
+    assert names[len(circuits.HC_FINAL):] == ["M25", "M26"]
+    assert circuits.HC2["M25"][4] == ("VDD", "VCL", "A", "VSS")
+    assert circuits.HC2["M26"][4] == ("VDD", "VCL", "B", "VSS")

@@ -169,9 +169,22 @@ HC_FINAL = {
     "M17": (P, 3, 0.15, 1, ("OUT", "E", "VDD", "VDD")),
 }
 
+# hc-final with the D branch at ratio 1, a short PMOS mirror of ratio 2 and keepers on A and B
+HC2 = dict(HC_FINAL)
+HC2.update({
+    "M9": (NL, 3.74, 0.85, 1, ("D", "B", "VSS", "VSS")),
+    "M10": (PL, 1.1, 0.5, 1, ("D", "D", "VDD", "VDD")),
+    "M11": (PL, 1.1, 0.5, 2, ("C", "D", "VDD", "VDD")),
+    "M6": (PL, 1.3, 1, 1, ("H", "IBIAS", "VDD", "VDD")),
+    "M21": (NL, 1.2, 1, 1, ("VDD", "VCL", "C", "VSS")),
+    "M17": (P, 4, 0.15, 1, ("OUT", "E", "VDD", "VDD")),
+    "M25": (NL, 0.42, 2, 1, ("VDD", "VCL", "A", "VSS")),  # keepers, appended so that the draws of the others stay
+    "M26": (NL, 0.42, 2, 1, ("VDD", "VCL", "B", "VSS")),
+})
+
 CANDIDATES = {
     "hm": HM, "ht": HT, "hb": HB, "hc": HC, "hr": HR,
-    "hm-final": HM_FINAL, "ht-final": HT_FINAL, "hc-final": HC_FINAL,
+    "hm-final": HM_FINAL, "ht-final": HT_FINAL, "hc-final": HC_FINAL, "hc2": HC2,
 }
 
 # diffusion length beside a gate, as in chrel.netlist

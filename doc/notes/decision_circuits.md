@@ -259,6 +259,133 @@ larger of the 1 pe and 2 pe figures unless a pulse is named.
 | hc j1 to j3 | f1 with both, five corners | 5.64 ss | 3.7 to 5.3 | | hysteresis 3.7 mV at sf |
 | hc ga, gb | f1 with both, Ih 0.6 uA, L 0.85 or 1 | 5.69 ss, 6.29 ss | 4.1 to 5.8 | 12.7 (ga) | ga became hc-final |
 
+## hc2
+
+hc2 is a revision of hc-final aimed at the high findings H1 to H4 of doc/design_review.rst. Every figure in this
+section carries the wiring of H2, 9 fF on C and 8.3 fF on D, added by `benches/review/drive.py` (`--cap C=9 --cap
+D=8.3`). The rows marked "all wiring" also carry 5 fF on A and B and 3 fF on E. The netlist is HC2 in
+benches/explore/circuits.py.
+
+### Changes against hc-final
+
+| device | hc-final | hc2 | reason |
+|---|---|---|---|
+| M9 | 3.74 / 0.85, nf 2 | 3.74 / 0.85, nf 1 | the D branch copies the B diode current once, not twice |
+| M10 | 2.2 / 1, nf 2 | 1.1 / 0.5, nf 1 | short PMOS mirror, so the D pole stays fast at half the current |
+| M11 | 2.2 / 1, nf 2 | 1.1 / 0.5, nf 2 | PMOS ratio of 2 restores twice the B current into C |
+| M6 | 2.5 / 1 | 1.3 / 1 | Ih steered into D is now doubled by M11, so Ih is halved |
+| M21 | 0.42 / 1 | 1.2 / 1 | the clamp holds C higher, so C travels less after the trip |
+| M17 | 3 / 0.15 | 4 / 0.15 | output pull-up |
+| M25, M26 | | nfet_01v8_lvt 0.42 / 2, D VDD, G VCL, S A (B), B VSS | keepers on A and B |
+
+The D branch now carries the B diode current once, so the mirrors draw 2 I(A diode) + I(B diode) instead of twice the
+sum. This takes 4.9 to 5.7 uA off the supply at the hot and fast crossings. In operating points of hc-final with the
+keepers added, B stays at 0.43 to 0.48 V while the pair steers away from it at the 2 pe rest at -40 C, where
+hc-final lets B fall to 0.28 V. In normal operation they
+carry 0.03 to 0.08 uA each, on both sides. They are appended after the other devices, so that the mismatch draws of
+the existing instances stay those of hc-final with the same names. hc2 has 204.6 um2 of gate area in 27 devices.
+
+### Figures at the five corners
+
+`python benches/review/drive.py hc2 MEASURE --corners tt,ss,ff,sf,fs --cap C=9 --cap D=8.3 --tag TAG` gives
+these figures, with the tags wire_cd (delay), ramp, supply and window. The window run carries no wiring. The "all
+wiring" rows add `--cap A=5 --cap B=5 --cap E=3` under the tag wire_all.
+
+| figure | tt | ss | ff | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| td_1pe_od20_ns | 5.23 | 5.53 | 5.04 | 5.16 | 5.92 | 6 max |
+| td_2pe_od20_ns | 4.98 | 5.34 | 4.77 | 5.04 | 5.48 | 6 max |
+| td_1pe_od20_ns, all wiring | 5.48 | 5.82 | 5.24 | 5.40 | 6.16 | 6 max |
+| td_2pe_od20_ns, all wiring | 5.23 | 5.62 | 4.97 | 5.29 | 5.70 | 6 max |
+| hyst_mv | 4.13 | 4.21 | 3.91 | 3.66 | 5.51 | 3 to 12 |
+| offset_mv (no mismatch) | -0.69 | -1.69 | 0.66 | -1.32 | 0.46 | |
+| idd_ua | 33.00 | 33.10 | 32.05 | 31.04 | 33.95 | 40 max |
+| window (V) | 0.096 to 0.724 | 0.118 to 0.728 | 0.054 to 0.696 | -0.092 to 0.592 | 0.286 to 0.856 | 0.35 to 0.43 inside |
+| kick_1pe_mv | 0.59 | 0.73 | 0.45 | 0.49 | 0.69 | 2 (stretch) |
+
+With the wiring on C and D alone, every delay lies under 6 ns, with 0.08 ns left at fs. With all wiring the fs 1 pe
+delay reads 6.16 ns. The supply bench also prints the state 100 mV below VTH, which is not part of idd_ua. It reads
+up to 38.45 uA at the five corners and 38.65 uA at fs, 85 C, 1.26 V, because the clamp then sources the whole C
+current.
+
+### Mismatch, cold and supply crossings
+
+| case | command | figure |
+|---|---|---|
+| offset, 40 tt samples | `drive.py hc2 ramp --corners tt --samples 40 --cap C=9 --cap D=8.3 --tag mc_ramp` | mean -2.01 mV, sigma 4.86 mV, abs(mean) + 3 sigma 16.58 mV (limit 15), range -13.40 to 7.03 mV |
+| hysteresis, 40 tt samples | same run | 3.36 to 5.56 mV, mean 4.19 mV, sigma 0.45 mV |
+| delay, 40 tt samples | `drive.py hc2 delay --corners tt --samples 40 --cap C=9 --cap D=8.3 --tag mc_delay` | 1 pe mean 5.02 ns, sigma 1.24 ns, 2.43 to 7.68 ns, 7 over 6 ns; 2 pe mean 4.85 ns, sigma 0.97 ns, 2.85 to 6.96 ns, 4 over 6 ns |
+| 2 pe at -40 C, 1.2 V | `drive.py hc2 delay --corners ss,sf,tt --temp -40 --pulses 2 --cap C=9 --cap D=8.3 --tag cold_2pe` | 8.85 ns ss, 7.33 ns sf, 6.12 ns tt |
+| 2 pe at -40 C, 1.14 V | as above with `--corners ss,sf --vdd 1.14 --tag cold_2pe_114` | 11.86 ns ss, 10.73 ns sf |
+| supply at 85 C, 1.14 V | `drive.py hc2 supply --corners ff,fs --temp 85 --vdd 1.14 --cap C=9 --cap D=8.3 --tag x_85_114` | 36.51 uA ff, 35.97 uA fs |
+| supply at 85 C, 1.26 V | as above with `--vdd 1.26 --tag x_85_126` | 37.55 uA ff, 37.42 uA fs |
+
+The same hc-final runs with the wiring on C and D (tags x2b0-d, x2b0-c and x2b0-s1 to x2b0-s3, run on
+hc-final with the same options) read 5.98, 6.66, 5.56, 6.45 and 6.17 ns at the five corners, 12.88, 11.05 and 7.92 ns
+for the cold 2 pe case at ss, sf and tt, and 43.25 uA (ff) and 42.29 uA (fs) at 85 C and 1.26 V.
+
+### Attempts
+
+Each attempt is `python benches/review/drive.py hc-final MEASURE --corners LIST --cap C=9 --cap D=8.3 --set ...
+--tag TAG`, and the netlist stays in build/review/hc-final/TAG/block.spice. Delays are the larger of the 1 pe and
+2 pe figures at tt and ss unless other corners are named. Keepers means M25 and M26 of hc2, added with `--set`
+under the names MK1 and MK2. The screens v1 to v4 ran the delay, the cold 2 pe case, the supply crossings and the
+ramp under TAG-d, TAG-c, TAG-s1 to TAG-s3 and TAG-r. A few operating points were read with a scratch ngspice deck that is not kept.
+
+| tag | change against hc-final | delay tt, ss (ns) | other figures | what limited it |
+|---|---|---|---|---|
+| q1 | M17 pfet_01v8_lvt 4 / 0.35 | 5.78, 6.55 | | 0.2 ns only |
+| q2, q4 | M17 5 um, or M16 0.6 um with M17 4 um | 5.89, 6.57 | | E falls slowly, not OUT |
+| q3, qe | M14 4 / 0.15 or 4 / 0.5 | 5.92, 6.52 and 6.23, 6.75 | | |
+| qa | tail 20 uA (M5 nf 20) | 5.55, 6.07 | | supply |
+| qb | ratio 3 (M8 to M11 nf 3) | 6.15, 6.96 | | A and D poles grow with the mirrors |
+| cl1, cl2, cl4 | M21 width 1, 2, 4 um | 5.63, 6.14; 5.13, 5.50; 4.38, 4.57 | offset at tt -0.3, -1.4, -4.4 mV, at ss -0.7, -2.6, -7.0 mV, least hysteresis 4.0, 3.3, 2.0 mV | a clamp conducting at the trip lowers the hysteresis and gives offset |
+| qf | M21 L 0.5 um | 5.83, 6.45 | | |
+| p12, p16 | pair 120 / 0.5 or 160 / 0.5 | 6.22, 6.96; 6.49, 7.30 | | drain capacitance on A and B |
+| w1, w2, w3 | loads and mirrors 2.2 / 0.5, PMOS mirror 1.1 / 0.5 nf 2, both | 5.29, 5.76; 5.30, 5.89; 4.63, 5.12 | Pelgrom sigma about 5.9 mV for w3 (calculated) | offset |
+| pm | PMOS mirror 1 / 1 nf 2, 1.3 / 1.15, 0.7 / 1 nf 2 | 6.28, 6.91; 6.79, 7.51; 6.47, 7.14 | systematic offset +1.2 to +2.6 mV | M11 runs at another Vds than M10 |
+| q5, q6 | D branch at ratio 1, PMOS 1:2 at 2.2 / 1 or 1.1 / 0.5 | 7.45, 8.08; 6.10, 6.55 | ramp not run | |
+| r2.2_1, r1.5_1, r1.5_0.7 | as q5 with PMOS 2.2 / 1, 1.5 / 1 or 1.5 / 0.7 and M6 1.67 um | 6.84, 7.55; 6.85, 7.56; 6.16, 6.67 | hysteresis 5.4 to 5.7 mV, offset +0.3 to +1.6 mV | delay |
+| k1 | keepers 0.42 / 2 from VCL | 6.03, 6.61 | cold 2 pe 10.47 ss, 9.01 sf, 6.67 tt | D still rises to 1.18 V at ss |
+| (op) | keepers with the gate on S | | B held at 0.34 to 0.36 V only | S lies too low |
+| x2_cold1 | hc-final, 1 pe at -40 C | | 7.98 ns ss, 7.15 ns sf | cold ss is slow without starving |
+| v1 | M21 1.5 um, M17 lvt 4 / 0.35, keepers, tail 16 uA | 5.36, 5.91; sf 5.96, fs 5.63 | 42.76 uA at fs, 85 C, 1.26 V, hysteresis 2.95 mV at ff | E sags to 1.17 V at the raised clamp and the lvt M17 conducts 4.1 uA |
+| v2 | M21 1.2 um, M6 2.8 um, keepers, tail 16 uA | 5.85, 6.29; sf 6.42 | 40.22 uA at ff, 85 C, 1.26 V | delay, supply |
+| v3 | D ratio 1, PMOS 1.5 / 0.7, M6 1.8 um, M21 1.2 um, M17 lvt, keepers | 5.58, 6.05; fs 6.33 | 39.76 uA at fs, 85 C, 1.26 V | fs delay |
+| v4 | as v3 with PMOS 1.3 / 0.6, M6 1.6 um, M17 4 / 0.15 | 5.56, 5.88; fs 6.32 | 37.4 uA at most, offset 15.05 mV (v4mc) | fs delay, offset |
+| v5 | as v4 with PMOS 1.1 / 0.5, M6 1.3 um | 5.23, 5.53; fs 5.92 | offset 16.58 mV (v5mc) | offset, became hc2 |
+| v6 | as v4 with M6 1.3 um | 5.43, 5.75; fs 6.15 | | fs delay |
+| v7 | as v5 with PMOS 0.8 / 0.7 | 5.97, 6.31; fs 6.99 | offset 13.32 mV (v7mc) | fs delay |
+
+### What hc2 answers
+
+- H2 is answered with the wiring on C and D, with 0.08 ns left at fs. With 5 fF on A and B and 3 fF on E as well,
+  fs reads 6.16 ns, so H2 is not answered for the full wiring.
+- H4 is answered. The supply reads 37.6 uA at most at 85 C with 1.14 V and 1.26 V, and 34.0 uA at most at the five
+  corners.
+- H3 is not answered. The cold 2 pe delay falls from 12.88 to 8.85 ns at ss and from 11.05 to 7.33 ns at sf, and
+  reads 6.12 ns at tt, all at 1.2 V. At 1.14 V it reads 11.86 ns (ss) and 10.73 ns (sf). The 1 pe pulse is slow at
+  cold ss as well (7.98 ns on hc-final), so the keepers alone cannot bring this case under 6 ns.
+- H1 is not answered. With the wiring on C and D, 7 of the 40 tt samples read over 6 ns on the 1 pe
+  pulse (at most 7.68 ns) and 4 on the 2 pe pulse (at most 6.96 ns), against 6 and 4 of 40 for hc-final without
+  wiring. The offset spread grew, so the lower nominal delay does not carry over to the slow samples.
+- H5 is worse than on hc-final. The short PMOS mirror raises the offset to 16.58 mV over the 40 samples, which
+  breaks the 15 mV row that hc-final met at 12.26 mV. The slower v7 mirror gives 13.32 mV, but 6.99 ns at fs.
+- Hysteresis (3.66 to 5.51 mV at the five corners, 3.36 to 5.56 mV over the samples) and the window (0.286 V at fs
+  against 0.35 V, 0.592 V at sf against 0.43 V) hold.
+
+The attempts trace one trade. Every change that shortens the A, B and D poles enough for the wiring spends offset,
+and every change that keeps the offset under 15 mV leaves fs or ss over 6 ns. Within this topology we found no sizing
+that meets the delay with wiring, the offset and the supply together. Meeting H1 would need a nominal tt delay near
+4 ns with the wiring, because the delay follows the rising trip point at the input slope of the 1 pe pulse.
+
+### Not run for hc2
+
+- Layout, extraction and `signoff run`.
+- The delay_small, kickback, line, range and power-up benches, and the crossings other than those listed.
+- Mismatch samples at corners other than tt, and the delay under mismatch at any corner but tt.
+- The window at 1.14 V and at -40 C.
+
 ## Runner
 
 `python benches/explore/run.py CANDIDATE MEASURES --corners LIST [--samples N] [--pulses 1,2] [--vdd V] [--temp T]
