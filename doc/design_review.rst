@@ -263,3 +263,9 @@ capacitor), the 0.1 mV/us ramp and the 200-sample runs.
 The four high findings stand against adopting hc-final as it is. The next sizing must take the cold 2 pe case,
 the hot and fast supply, the trip-point spread in the delay and about 9 fF of wiring on each decision node into
 its budget before the change is drawn.
+
+A revision, hc2 (doc/notes/decision_circuits.md, section hc2), was run against these findings with 9.0 fF on C and
+8.3 fF on D in every run. It answers H4 (36.0 to 37.6 uA at the hot, fast crossings) and H2 for C and D alone
+(5.04 to 5.92 ns at the five corners). It does not answer H1 (7 of the 40 tt samples over 6 ns) or H3 (8.85 ns at
+ss, -40 C, 2 pe), and its offset rises to 16.58 mV. Within this topology, the changes that make A, B and D fast
+enough for the wiring cost offset, so H1 to H5 stay open against it.
