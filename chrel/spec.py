@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from chrel import fields
 
+TOP_KEYS = ("name", "kit", "vdd", "bench", "corner", "spec")
 BENCH_KEYS = (
     "baseline_v", "pe_mv", "threshold_min_mv", "threshold_max_mv", "threshold_print_mv",
     "load_ff", "ibias_ua", "vth_source_kohm", "ramp_mv_per_us", "ramp_span_mv", "ramp_threshold_mv",
@@ -69,25 +70,24 @@ def _row(source, data):
     return row
 
 
+def _by_name(source, kind, items):
+    found = {}
+    for item in items:
+        if item["name"] in found:
+            raise SpecError(f"{source}: {kind} {item['name']} is given twice")
+        found[item["name"]] = item
+    return found
+
+
 def parse(data, source="spec"):
-    _table(source, data, ("name", "kit", "vdd", "bench", "corner", "spec"), ("name", "kit", "vdd", "bench", "corner", "spec"))
+    _table(source, data, TOP_KEYS, TOP_KEYS)
     bench_table = data["bench"]
     _table(f"{source}: bench", bench_table, BENCH_KEYS, BENCH_KEYS)
     bench = {key: _number(f"{source}: bench", key, bench_table[key]) for key in BENCH_KEYS}
     if bench["threshold_min_mv"] >= bench["threshold_max_mv"]:
         raise SpecError(f"{source}: bench: threshold_min_mv must lie below threshold_max_mv")
-    corners = {}
-    for item in data["corner"]:
-        corner = _corner(source, item)
-        if corner["name"] in corners:
-            raise SpecError(f"{source}: corner {corner['name']} is given twice")
-        corners[corner["name"]] = corner
-    rows = {}
-    for item in data["spec"]:
-        row = _row(source, item)
-        if row["name"] in rows:
-            raise SpecError(f"{source}: spec {row['name']} is given twice")
-        rows[row["name"]] = row
+    corners = _by_name(source, "corner", [_corner(source, item) for item in data["corner"]])
+    rows = _by_name(source, "spec", [_row(source, item) for item in data["spec"]])
     return Spec(data["name"], data["kit"], _number(source, "vdd", data["vdd"]), bench, corners, rows, source)
 
 

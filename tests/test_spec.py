@@ -66,3 +66,9 @@ def test_threshold_span_order(data):
     data["bench"]["threshold_min_mv"] = 60.0
     with pytest.raises(spec.SpecError, match="threshold_min_mv"):
         spec.parse(data)
+
+
+def test_corner_given_twice_fails(data):
+    data["corner"].append(dict(data["corner"][0]))
+    with pytest.raises(spec.SpecError, match="corner tt is given twice"):
+        spec.parse(data)
