@@ -1,11 +1,11 @@
 """Design files: the sizing of one block, as chrel size writes it."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from chrel import fields
-from chrel.topologies import ct3
+from chrel.topologies import ct3, ct3_first
 
-TOPOLOGIES = {"ct3": ct3}
+TOPOLOGIES = {"ct3_first": ct3_first, "ct3": ct3}
 
 # smallest drawn length and finger width of each device the kit models
 MODELS = {
@@ -18,8 +18,9 @@ W_MIN = 0.42
 GRID = 0.005
 RATIO_TOLERANCE = 0.01
 TOP_KEYS = ("name", "topology", "bias", "device")
-BIAS_KEYS = ("ibias_ua", "tail_ua", "k", "alpha")
+WIRING_KEY = "wiring"
 DEVICE_KEYS = ("model", "w", "l", "nf")
+REFERENCE = "MB"  # diode the bias currents are mirrored from
 
 
 class DesignError(Exception):
@@ -58,6 +59,7 @@ class Design:
     bias: dict
     devices: dict
     source: str
+    wiring: dict = field(default_factory=dict)  # net: fF
 
     @property
     def module(self):
@@ -104,8 +106,36 @@ def _check_ratio(source, label, stated, num, den):
         )
 
 
+def _check_current(source, label, stated, ibias, device, reference):
+    current = ibias * device.aspect / reference.aspect
+    if abs(stated / current - 1) > RATIO_TOLERANCE:
+        raise DesignError(
+            f"{source}: {label} = {stated} but ibias_ua and the sizes of {device.name} and "
+            f"{reference.name} give {current:.4g}"
+        )
+
+
+def _wiring(source, table, module, topology):
+    where = f"{source}: wiring"
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: must be a table of nets")
+    missing = [net for net in module.WIRED if net not in table]
+    if missing:
+        raise DesignError(f"{where}: missing net {missing[0]}")
+    unknown = [net for net in table if net not in module.WIRED]
+    if unknown:
+        raise DesignError(f"{where}: {unknown[0]} is not a wired net of {topology}")
+    wiring = {}
+    for net in module.WIRED:
+        value = fields.number(DesignError, where, net, table[net])
+        if value < 0:
+            raise DesignError(f"{where}: {net} must be 0 fF or more, not {value:g}")
+        wiring[net] = value
+    return wiring
+
+
 def parse(data, source="design"):
-    fields.table(DesignError, source, data, TOP_KEYS, TOP_KEYS)
+    fields.table(DesignError, source, data, TOP_KEYS, TOP_KEYS + (WIRING_KEY,))
     name = data["name"]
     if not isinstance(name, str) or not name.isidentifier():
         raise DesignError(f"{source}: name must be an identifier, not {name!r}")
@@ -114,9 +144,16 @@ def parse(data, source="design"):
         raise DesignError(f"{source}: unknown topology {topology!r}")
     module = TOPOLOGIES[topology]
 
+    # wiring table only for a topology with wired nets
+    if module.WIRED and WIRING_KEY not in data:
+        raise DesignError(f"{source}: missing {WIRING_KEY}")
+    if not module.WIRED and WIRING_KEY in data:
+        raise DesignError(f"{source}: unknown field {WIRING_KEY}")
+    wiring = _wiring(source, data[WIRING_KEY], module, topology) if module.WIRED else {}
+
     bias_table = data["bias"]
-    fields.table(DesignError, f"{source}: bias", bias_table, BIAS_KEYS, BIAS_KEYS)
-    bias = {key: _number(f"{source}: bias", key, bias_table[key]) for key in BIAS_KEYS}
+    fields.table(DesignError, f"{source}: bias", bias_table, module.BIAS, module.BIAS)
+    bias = {key: _number(f"{source}: bias", key, bias_table[key]) for key in module.BIAS}
 
     tables = data["device"]
     if not isinstance(tables, dict):
@@ -131,18 +168,16 @@ def parse(data, source="design"):
         name: _device(source, name, tables[name], module.CHANNEL[name]) for name in module.TERMINALS
     }
 
-    for first, second in module.MATCHED:
-        a, b = devices[first], devices[second]
-        if (a.model, a.w, a.l, a.nf) != (b.model, b.w, b.l, b.nf):
-            raise DesignError(f"{source}: {first} and {second} must be equal")
+    for group in module.MATCHED:
+        sizes = {(devices[member].model, devices[member].w, devices[member].l, devices[member].nf) for member in group}
+        if len(sizes) > 1:
+            names = ", ".join(group[:-1]) + f" and {group[-1]}"
+            raise DesignError(f"{source}: {names} must be equal")
     for label, (num, den) in module.RATIOS.items():
         _check_ratio(source, label, bias[label], devices[num], devices[den])
-    tail = bias["ibias_ua"] * devices["M5"].aspect / devices["MB"].aspect
-    if abs(bias["tail_ua"] / tail - 1) > RATIO_TOLERANCE:
-        raise DesignError(
-            f"{source}: tail_ua = {bias['tail_ua']} but ibias_ua and the sizes of M5 and MB give {tail:.4g}"
-        )
-    return Design(name, topology, bias, devices, source)
+    for label, mirror in module.CURRENTS.items():
+        _check_current(source, label, bias[label], bias["ibias_ua"], devices[mirror], devices[REFERENCE])
+    return Design(name, topology, bias, devices, source, wiring)
 
 
 def load(path):

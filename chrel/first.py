@@ -43,6 +43,7 @@ FAILURE = re.compile(r"error|fatal|abort|too small|singular|not available|no suc
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 PRINTED = re.compile(r"^@m\.xdut\.x(\w+)\.m\S+\[(\w+)\]\s*=\s*(\S+)\s*$")
 DEVICE_VECTOR = re.compile(r"@(M\w+)\[(\w+)\]")
+INSTANCE = re.compile(r"^(Xdut(?:[ \t]+\S+){6}[ \t]+)(\S+)[ \t]*$", re.I | re.M)  # the block, with its cell last
 
 
 class RunError(Exception):
@@ -58,6 +59,7 @@ class Run:
     temp: float
     seed: int | None = None
     netlist: Path | None = None  # used in place of the schematic netlist, e.g. an extracted one
+    wiring: dict = field(default_factory=dict)  # net: fF, added in the deck
     log: Path = field(init=False)
 
     def __post_init__(self):
@@ -114,6 +116,25 @@ def device_vector(design, name, quantity):
     return f"@m.xdut.x{name.lower()}.msky130_fd_pr__{model}[{quantity}]"
 
 
+def internal_nets(design):
+    nets = {net for row in design.module.TERMINALS.values() for net in row}
+    return nets - set(design.module.PORTS)
+
+
+def wiring_lines(design, wiring):
+    """One capacitor to ground per wired net, on the block's internal node."""
+    nets = internal_nets(design)
+    lines = []
+    for net, femtofarads in wiring.items():
+        if net not in nets:
+            raise RunError(f"wiring on {net}, which is not an internal net of {design.name}")
+        if isinstance(femtofarads, bool) or not isinstance(femtofarads, (int, float)) or not femtofarads >= 0:
+            raise RunError(f"wiring on {net} must be 0 fF or more, not {femtofarads!r}")
+        if femtofarads:
+            lines.append(f"Cwire_{net.lower()} xdut.{net.lower()} 0 {femtofarads:.6g}f")
+    return lines
+
+
 def deck_text(design, run):
     template = BENCHES / f"{run.bench}.spice"
     if not template.is_file():
@@ -123,6 +144,13 @@ def deck_text(design, run):
     if unknown:
         raise RunError(f"{template}: no device {unknown[0]} in {design.source}")
     body = DEVICE_VECTOR.sub(lambda match: device_vector(design, match[1], match[2]), body)
+
+    # block instance under the design's name, with the wiring beside it
+    if len(INSTANCE.findall(body)) != 1:
+        raise RunError(f"{template}: needs exactly one line 'Xdut vdd 0 vin vth ibias out CELL'")
+    extra = "".join(f"\n{line}" for line in wiring_lines(design, run.wiring))
+    body = INSTANCE.sub(lambda match: f"{match[1]}{design.name}{extra}", body)
+
     head = [title, f".lib {library()} {run.process}", f".temp {_value(run.temp)}"]
     if run.seed is not None:
         head.append(f".options seed={run.seed}")
@@ -336,6 +364,7 @@ class Context:
     jobs: int
     pulses: tuple = (1, 2)
     netlist: Path | None = None
+    wiring: dict = field(default_factory=dict)  # net: fF, added in every deck
 
     @property
     def label(self):
@@ -357,10 +386,11 @@ class Context:
             base = base / subfolder
         if self.samples:
             return [
-                Run(bench, base / f"seed{seed}", params, f"{self.process}_mm", self.temp, seed, self.netlist)
+                Run(bench, base / f"seed{seed}", params, f"{self.process}_mm", self.temp, seed, self.netlist,
+                    self.wiring)
                 for seed in range(1, self.samples + 1)
             ]
-        return [Run(bench, base, params, self.process, self.temp, None, self.netlist)]
+        return [Run(bench, base, params, self.process, self.temp, None, self.netlist, self.wiring)]
 
 
 def run_all(context, runs):
@@ -577,6 +607,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--build", default="build/first")
     parser.add_argument("--netlist", help="block netlist to run in place of the schematic, e.g. an extracted one")
+    parser.add_argument("--no-wiring", action="store_true", help="leave out the wiring table of the design")
     args = parser.parse_args(argv)
     try:
         if args.samples < 0:
@@ -588,15 +619,21 @@ def main(argv=None):
         corner = spec.corner(args.corner)
         design = design_file.load(args.design)
         pulses = tuple(int(item) for item in args.pulses.split(","))
+        wiring = {} if args.no_wiring else dict(design.wiring)
         context = Context(
             design, spec, args.corner, corner["process"],
             corner["vdd"] if args.vdd is None else args.vdd,
             corner["temp"] if args.temp is None else args.temp,
             args.samples, Path(args.build), args.jobs, pulses,
             Path(args.netlist) if args.netlist else None,
+            wiring,
         )
         if context.netlist is not None:
             given_netlist(design, context.netlist)
+            if any(context.wiring.values()):
+                print(f"chrel first: the [wiring] table of {args.design} is left out because {args.netlist} "
+                      "carries its own", file=sys.stderr)
+            context.wiring = {}
         figures, failures = MEASURES[args.measure](context)
     except (RunError, spec_file.SpecError, design_file.DesignError, ValueError) as error:
         print(f"chrel first: {error}", file=sys.stderr)

@@ -1,17 +1,25 @@
 import copy
+import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
 from chrel import design, netlist
+from chrel.topologies import ct3
 
 CASES = Path(__file__).parent / "cases"
+DESIGNS = Path(__file__).parents[1] / "designs"
 
 
 @pytest.fixture
 def valid():
     return tomllib.loads((CASES / "design_valid.toml").read_text())
+
+
+@pytest.fixture
+def following():
+    return tomllib.loads((DESIGNS / "trig_next.toml").read_text())
 
 
 def test_valid_case_loads():
@@ -21,7 +29,9 @@ def test_valid_case_loads():
 
 
 def test_project_design_loads():
-    design.load(Path(__file__).parents[1] / "designs" / "trig.toml")
+    loaded = design.load(DESIGNS / "trig.toml")
+    assert loaded.topology == "ct3_first"
+    assert loaded.wiring == {}
 
 
 def test_missing_field_fails():
@@ -53,7 +63,7 @@ def test_missing_device_fails(valid):
 
 def test_unknown_device_fails(valid):
     valid["device"]["M99"] = copy.deepcopy(valid["device"]["M3"])
-    with pytest.raises(design.DesignError, match="M99 is not part of ct3"):
+    with pytest.raises(design.DesignError, match="M99 is not part of ct3_first"):
         design.parse(valid)
 
 
@@ -121,3 +131,110 @@ def test_netlist_line_and_ports(valid):
     line = netlist.device_line(loaded, "M1")
     assert line.startswith("XM1 A VIN S S sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=8 ")
     assert text.count("\nX") == len(loaded.devices)
+
+
+def test_wiring_table_on_ct3_first_fails(valid):
+    valid["wiring"] = {"C": 9.0}
+    with pytest.raises(design.DesignError, match="unknown field wiring"):
+        design.parse(valid)
+
+
+@pytest.mark.parametrize("topology", sorted(design.TOPOLOGIES))
+def test_every_device_has_a_channel(topology):
+    module = design.TOPOLOGIES[topology]
+    assert set(module.CHANNEL) == set(module.TERMINALS)
+    assert set(module.CURRENTS) | set(module.RATIOS) <= set(module.BIAS)
+
+
+# NEXT CIRCUIT, CT3
+def test_next_design_loads():
+    loaded = design.load(DESIGNS / "trig_next.toml")
+    assert loaded.topology == "ct3"
+    assert list(loaded.devices) == list(ct3.TERMINALS)
+    assert loaded.bias == {"ibias_ua": 2.0, "tail_ua": 17.0, "ih_ua": 1.875, "k": 2.0}
+    assert loaded.wiring["C"] == 9.0 and loaded.wiring["D"] == 8.3
+
+
+def test_wired_nets_are_the_internal_nets():
+    nets = {net for row in ct3.TERMINALS.values() for net in row}
+    assert sorted(ct3.WIRED) == sorted(nets - set(ct3.PORTS))
+
+
+def test_ct3_netlist_holds_kit_devices_and_the_crossed_pair():
+    loaded = design.load(DESIGNS / "trig_next.toml")
+    lines = netlist.subckt(loaded).splitlines()
+    devices = [line.split() for line in lines if line.startswith("X")]
+    assert len(devices) == len(ct3.TERMINALS)
+    assert all(fields[5].startswith("sky130_fd_pr__") for fields in devices)
+    assert not any(re.search(r"(^|\s)m\s*=", line, re.I) for line in lines)
+    nets = {fields[0][1:]: fields[1:5] for fields in devices}
+    assert nets["M12"][1] == nets["M13"][0] == "C"
+    assert nets["M13"][1] == nets["M12"][0] == "E"
+    assert nets["M12"][2] == nets["M13"][2] == "H"
+
+
+def test_netlist_never_carries_wiring():
+    text = netlist.subckt(design.load(DESIGNS / "trig_next.toml"))
+    assert not [line for line in text.splitlines() if line[:1].upper() == "C"]
+
+
+def test_zero_wiring_passes(following):
+    following["wiring"]["X"] = 0
+    assert design.parse(following).wiring["X"] == 0.0
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda wiring: wiring.pop("H"), "missing net H"),
+        (lambda wiring: wiring.update(E=-0.001), "E must be 0 fF or more"),
+        (lambda wiring: wiring.update(C="9f"), "C must be a number"),
+        (lambda wiring: wiring.update(D=True), "D must be a number"),
+        (lambda wiring: wiring.update(OUT=1.0), "OUT is not a wired net of ct3"),
+    ],
+)
+def test_bad_wiring_fails(following, change, message):
+    change(following["wiring"])
+    with pytest.raises(design.DesignError, match=message):
+        design.parse(following)
+
+
+def test_ct3_without_wiring_table_fails(following):
+    del following["wiring"]
+    with pytest.raises(design.DesignError, match="missing wiring"):
+        design.parse(following)
+
+
+def test_ct3_bias_keys(following):
+    following["bias"]["alpha"] = 1.3
+    with pytest.raises(design.DesignError, match="unknown field alpha"):
+        design.parse(following)
+    del following["bias"]["alpha"]
+    del following["bias"]["ih_ua"]
+    with pytest.raises(design.DesignError, match="missing ih_ua"):
+        design.parse(following)
+
+
+@pytest.mark.parametrize("scale, passes", [(1.0099, True), (0.9901, True), (1.0101, False), (0.9899, False)])
+@pytest.mark.parametrize("label", ["ih_ua", "tail_ua"])
+def test_mirrored_currents_just_inside_and_past_tolerance(following, label, scale, passes):
+    following["bias"][label] *= scale
+    if passes:
+        design.parse(following)
+    else:
+        with pytest.raises(design.DesignError, match=f"{label} = .* sizes of M"):
+            design.parse(following)
+
+
+def test_ct3_ratio_k(following):
+    following["bias"]["k"] = 1.0
+    with pytest.raises(design.DesignError, match="k = 1.0 but the sizes of M8 and M3"):
+        design.parse(following)
+
+
+def test_matched_group_of_three(monkeypatch, following):
+    monkeypatch.setattr(ct3, "MATCHED", (("M19", "M20", "M18"),))
+    with pytest.raises(design.DesignError, match="M19, M20 and M18 must be equal"):
+        design.parse(following)
+    following["device"]["M18"]["w"] = 1.8
+    design.parse(following)

@@ -462,3 +462,119 @@ def test_missing_given_netlist_fails_the_command(tmp_path, capsys):
     code = first.main(["delay", "--corner", "tt", "--netlist", str(tmp_path / "absent.spice"), "--build", str(tmp_path)])
     assert code == 2
     assert "no such netlist" in capsys.readouterr().err
+
+
+# WIRING AND THE BLOCK INSTANCE
+@pytest.fixture
+def following():
+    return design_file.load(ROOT / "designs" / "trig_next.toml")
+
+
+@pytest.fixture
+def kit(monkeypatch, tmp_path):
+    path = tmp_path / "pdk" / first.LIBRARY
+    path.parent.mkdir(parents=True)
+    path.write_text("* kit\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return path
+
+
+def capacitors(deck):
+    """Capacitor lines of a deck on the block's own nodes."""
+    return sorted(line for line in deck.splitlines()[1:] if line[:1].upper() == "C" and "xdut." in line.lower())
+
+
+def netlist_capacitors(text):
+    return [line for line in text.splitlines() if line[:1].upper() == "C"]
+
+
+def test_deck_names_the_block_after_the_design(kit, following, tmp_path):
+    text = first.deck_text(following, first.Run("ramp", tmp_path / "run", {}, "tt", 27.0))
+    assert "Xdut vdd 0 vin vth ibias out trig_next" in text.splitlines()
+    assert " trig\n" not in text
+
+
+def test_deck_holds_the_wiring_of_nonzero_nets(kit, following, tmp_path):
+    wiring = dict(following.wiring, X=0.0)
+    text = first.deck_text(following, first.Run("delay", tmp_path / "run", {}, "tt", 27.0, wiring=wiring))
+    expected = [f"Cwire_{net.lower()} xdut.{net.lower()} 0 {value:g}f" for net, value in wiring.items() if value]
+    assert capacitors(text) == sorted(expected)
+    assert len(expected) == len(following.wiring) - 1
+    assert "Cwire_c xdut.c 0 9f" in text and "Cwire_d xdut.d 0 8.3f" in text
+
+
+def test_deck_without_wiring_holds_no_capacitor(kit, following, tmp_path):
+    text = first.deck_text(following, first.Run("delay", tmp_path / "run", {}, "tt", 27.0))
+    assert capacitors(text) == []
+
+
+@pytest.mark.parametrize(
+    "wiring, message",
+    [
+        ({"OUT": 1.0}, "OUT, which is not an internal net"),
+        ({"Q": 1.0}, "Q, which is not an internal net"),
+        ({"C": -0.001}, "0 fF or more"),
+        ({"C": "9"}, "0 fF or more"),
+    ],
+)
+def test_bad_deck_wiring_fails(kit, following, tmp_path, wiring, message):
+    with pytest.raises(first.RunError, match=message):
+        first.deck_text(following, first.Run("delay", tmp_path / "run", {}, "tt", 27.0, wiring=wiring))
+
+
+@pytest.mark.parametrize("lines", ["", "Xdut vdd 0 vin vth ibias out trig\nXdut vdd 0 vin vth ibias out trig\n",
+                                   "Xdut vdd 0 vin vth ibias trig\n"])
+def test_deck_without_one_block_instance_fails(monkeypatch, kit, context, tmp_path, lines):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "odd.spice").write_text(f"title\n{lines}.end\n")
+    monkeypatch.setattr(first, "BENCHES", benches)
+    with pytest.raises(first.RunError, match="exactly one line 'Xdut"):
+        first.deck_text(context.design, first.Run("odd", tmp_path / "run", {}, "tt", 27.0))
+
+
+def test_every_deck_has_the_block_instance_after_its_title():
+    for path in sorted(first.BENCHES.glob("*.spice")):
+        lines = path.read_text().splitlines()
+        assert lines[0].startswith("chrel first block"), path.name
+        assert "Xdut vdd 0 vin vth ibias out trig" in lines, path.name
+
+
+def test_context_hands_the_wiring_to_every_run(context):
+    context.wiring = {"C": 9.0}
+    context.samples = 2
+    assert [run.wiring for run in context.runs("delay", {})] == [{"C": 9.0}, {"C": 9.0}]
+
+
+@pytest.mark.parametrize("wiring", [{}, {"C": 9.0, "D": 8.3}])
+def test_block_netlist_never_holds_a_capacitor(tmp_path, monkeypatch, following, wiring):
+    fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
+    run = first.Run("supply", tmp_path / "run", {"vdd": 1.2}, "tt", 27.0, wiring=wiring)
+    first.simulate(following, run)
+    assert netlist_capacitors((run.folder / "trig_next.spice").read_text()) == []
+    assert len(capacitors((run.folder / "deck.spice").read_text())) == len(wiring)
+
+
+def main_deck(tmp_path, options):
+    build = tmp_path / "build"
+    code = first.main(["supply", "--corner", "tt", "--design", "designs/trig_next.toml", "--build", str(build), *options])
+    assert code == 1  # the fake ngspice prints no figures
+    return (build / "supply" / "tt_1.2V_27C" / "deck.spice").read_text()
+
+
+def test_command_wiring_on_and_off(tmp_path, monkeypatch, capsys, following):
+    fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
+    monkeypatch.chdir(ROOT)
+    assert len(capacitors(main_deck(tmp_path, []))) == len(following.wiring)
+    assert capacitors(main_deck(tmp_path, ["--no-wiring"])) == []
+
+
+def test_extracted_netlist_run_holds_no_wiring(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
+    monkeypatch.chdir(ROOT)
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* extracted\n.subckt trig_next VDD VSS VIN VTH IBIAS OUT\nC0 A VSS 5f\n.ends\n")
+    capsys.readouterr()
+    assert capacitors(main_deck(tmp_path, ["--netlist", str(extracted)])) == []
+    notes = [line for line in capsys.readouterr().err.splitlines() if "wiring" in line]
+    assert len(notes) == 1 and "left out" in notes[0]

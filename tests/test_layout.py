@@ -393,6 +393,12 @@ def test_other_topology_fails(trig):
         floorplan.check(dataclasses.replace(trig, topology="ct3-native"))
 
 
+def test_next_circuit_is_not_drawn_yet():
+    following = design_file.load(DESIGN.parent / "trig_next.toml")
+    with pytest.raises(LayoutError, match="no floorplan for topology 'ct3'"):
+        floorplan.check(following)
+
+
 def test_unequal_pair_fails(trig):
     with pytest.raises(LayoutError, match="M1 and M2 must be equal"):
         floorplan.check(resized(trig, M2={"nf": trig.devices["M1"].nf + 1}))

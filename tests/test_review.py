@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -7,8 +8,11 @@ REVIEW = Path(__file__).resolve().parents[1] / "benches" / "review"
 sys.path.insert(0, str(REVIEW))
 
 import drive  # noqa: E402
-from drive import circuits  # noqa: E402
+from drive import circuits, explore_run  # noqa: E402
 from chrel import first  # noqa: E402
+from chrel import spec as spec_file  # noqa: E402
+
+ROOT = REVIEW.parents[1]
 
 TABLE = {
     "M1": ("pfet_01v8_lvt", 10, 0.5, 8, ("A", "VIN", "S", "VDD")),
@@ -27,14 +31,40 @@ def test_shift_of_unknown_device_fails():
         drive.shifted_block(TABLE, {"M9": 10})
 
 
-def test_wiring_goes_inside_the_block():
-    text = drive.with_wiring(circuits.subckt("block", TABLE), {"C": 9.0})
-    assert text.rstrip().endswith("Cwire_c C VSS 9f\n.ends block")
+def test_shifted_block_takes_the_cell_name():
+    assert drive.shifted_block(TABLE, {"M1": 10}, "trig_next").startswith(".subckt trig_next VDD")
 
 
-def test_wiring_without_block_end_fails():
-    with pytest.raises(first.RunError, match="no '.ends block'"):
-        drive.with_wiring(".subckt other\n.ends other\n", {"C": 9.0})
+def cap_context(tmp_path, monkeypatch, argv):
+    kit = tmp_path / "pdk" / first.LIBRARY
+    kit.parent.mkdir(parents=True)
+    kit.write_text("* kit\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    parser = argparse.ArgumentParser()
+    explore_run.add_base_arguments(parser)
+    args = parser.parse_intermixed_args(argv)
+    design, table, wiring, _ = explore_run.base(args)
+    spec = spec_file.load(ROOT / "specs" / "trigger.toml")
+    args.vdd = args.temp = None
+    args.samples, args.pulses = 0, "1"
+    block = tmp_path / "block.spice"
+    block.write_text(circuits.subckt(design.name, table))
+    return explore_run.context(design, spec, "tt", args, tmp_path, wiring, block), block
+
+
+def test_cap_goes_into_the_deck_on_the_block_node(tmp_path, monkeypatch):
+    context, block = cap_context(tmp_path, monkeypatch, ["hc2", "--cap", "C=9", "--cap", "D=8.3"])
+    run = context.runs("delay", {})[0]
+    deck = first.deck_text(context.design, run)
+    assert "Xdut vdd 0 vin vth ibias out block\nCwire_c xdut.c 0 9f\nCwire_d xdut.d 0 8.3f\n" in deck
+    assert "Cwire" not in block.read_text()
+
+
+def test_cap_on_a_net_the_block_lacks_fails(tmp_path, monkeypatch):
+    context, _ = cap_context(tmp_path, monkeypatch, ["hc2"])
+    context.wiring = {"H2": 1.0}
+    with pytest.raises(first.RunError, match="H2, which is not an internal net of block"):
+        first.deck_text(context.design, context.runs("delay", {})[0])
 
 
 @pytest.mark.parametrize("item", ["C9", "C=9f", "=9"])

@@ -28,12 +28,13 @@ Cload out 0 {cload}
 
 .options method=gear
 .tran {tstep} {tstop} 0 {tmax}
-.save v(vin) v(vth) v(out) v(xdut.c) v(xdut.d)
+.save v(vin) v(vth) v(out) v(xdut.c) v(xdut.d) v(xdut.a) v(xdut.b) v(xdut.e) v(xdut.s)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata delay.dat v(vin) v(vth) v(out) v(xdut.c) v(xdut.d)
+wrdata probe.dat v(xdut.a) v(xdut.b) v(xdut.e) v(xdut.s)
 .endc
 .end

@@ -19,13 +19,13 @@ FIRST_MEASURES = ("delay", "ramp", "supply", "window")
 
 
 # BLOCK VARIANTS
-def shifted_block(table, shifts):
+def shifted_block(table, shifts, cell="block"):
     """Block netlist with a series gate source on each shifted device, raising its |Vth| by the given mV."""
     unknown = [name for name in shifts if name not in table]
     if unknown:
         raise first.RunError(f"no device {unknown[0]} to shift")
     lines = []
-    for line in circuits.subckt("block", table).splitlines():
+    for line in circuits.subckt(cell, table).splitlines():
         fields = line.split()
         name = fields[0][1:] if fields and fields[0].startswith("X") else None
         if name not in shifts:
@@ -39,25 +39,7 @@ def shifted_block(table, shifts):
     return "\n".join(lines) + "\n"
 
 
-def with_wiring(text, caps):
-    """Adds a capacitor from each named node to VSS, in fF, inside the block."""
-    if ".ends block" not in text:
-        raise first.RunError("the block netlist has no '.ends block'")
-    extra = [f"Cwire_{node.lower()} {node} VSS {farads:g}f" for node, farads in caps.items()]
-    return text.replace(".ends block", "\n".join(extra + [".ends block"]))
-
-
-def parse_pairs(items, what):
-    pairs = {}
-    for item in items:
-        key, sign, value = item.partition("=")
-        try:
-            pairs[key] = float(value)
-        except ValueError:
-            raise first.RunError(f"{what} {item!r} is not NAME=NUMBER") from None
-        if not key or not sign:
-            raise first.RunError(f"{what} {item!r} is not NAME=NUMBER")
-    return pairs
+parse_pairs = explore_run.parse_pairs
 
 
 # FIGURES OF THE REVIEW BENCHES
@@ -138,7 +120,7 @@ def review_measure(name, context, args, vth):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/review/drive.py")
-    parser.add_argument("candidate", choices=sorted(circuits.CANDIDATES))
+    explore_run.add_base_arguments(parser)
     parser.add_argument("measure", choices=sorted(FIRST_MEASURES + tuple(BENCHES)))
     parser.add_argument("--corners", default="tt")
     parser.add_argument("--samples", type=int, default=0)
@@ -148,55 +130,42 @@ def main(argv=None):
     parser.add_argument("--vin-mv", type=float, default=-10.0, help="VIN less VTH, line and powerup")
     parser.add_argument("--rate", type=float, default=10.0, help="range sweep, mV/us")
     parser.add_argument("--rise", type=float, default=1e-6, help="power-up ramp of VDD and IBIAS, s")
-    parser.add_argument("--set", action="append", default=[], metavar="DEVICE.FIELD=VALUE")
     parser.add_argument("--shift", action="append", default=[], metavar="DEVICE=MV")
-    parser.add_argument("--cap", action="append", default=[], metavar="NODE=FF")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--tag", required=True)
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
 
     try:
-        design, table = explore_run.block(args.candidate, args.set)
+        design, table, wiring, folder = explore_run.base(args)
         shifts = parse_pairs(args.shift, "--shift")
-        text = shifted_block(table, shifts) if shifts else circuits.subckt("block", table)
-        if args.cap:
-            text = with_wiring(text, parse_pairs(args.cap, "--cap"))
+        text = shifted_block(table, shifts, design.name) if shifts else circuits.subckt(design.name, table)
         spec = spec_file.load(ROOT / "specs" / "trigger.toml")
-    except (first.RunError, spec_file.SpecError, KeyError, ValueError) as error:
+        corners = args.corners.split(",")
+        for name in corners:
+            spec.corner(name)
+    except explore_run.ERRORS as error:
         print(f"drive: {error}", file=sys.stderr)
         return 2
-    root = ROOT / "build" / "review" / args.candidate / args.tag
+    root = ROOT / "build" / "review" / folder / args.tag
     root.mkdir(parents=True, exist_ok=True)
     block = root / "block.spice"
     block.write_text(text)
 
     # the measures of chrel.first read these module settings
     first.OVERDRIVE = args.overdrive * 1e-3
-    first.BENCHES = EXPLORE if args.measure in FIRST_MEASURES else HERE
+    if args.measure in BENCHES:
+        first.BENCHES = HERE
     status = 0
-    for corner_name in args.corners.split(","):
-        corner = spec.corner(corner_name)
-        context = first.Context(
-            design, spec, corner_name, corner["process"],
-            corner["vdd"] if args.vdd is None else args.vdd,
-            corner["temp"] if args.temp is None else args.temp,
-            args.samples, root, first.MAX_JOBS, tuple(int(item) for item in args.pulses.split(",")), block,
-        )
+    for corner_name in corners:
+        context = explore_run.context(design, spec, corner_name, args, root, wiring, block)
         if args.measure in FIRST_MEASURES:
             figures, failures = first.MEASURES[args.measure](context)
         else:
             vth = spec.bench["baseline_v"] + args.vth_mv * 1e-3
             figures, failures = review_measure(args.measure, context, args, vth)
         label = f"{corner_name}@{context.vdd:g}V,{context.temp:g}C"
-        for name, value in figures.items():
-            if args.samples and "_seed" in name and not name.startswith("td_"):
-                continue
-            print(f"{label}.{name} = {first._format(value)}")
-        for failure in failures:
-            print(f"{label}.{args.measure} failed: {failure}")
-            status = 1
-        sys.stdout.flush()
+        status |= explore_run.report(label, args.measure, figures, failures, args.samples, keep=("td_",))
     return status
 
 

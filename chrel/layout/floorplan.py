@@ -1,4 +1,4 @@
-"""Floorplan of the ct3 block, drawn as the top cell of its GDS."""
+"""Floorplan of the ct3_first block, drawn as the top cell of its GDS."""
 
 import itertools
 import math
@@ -24,7 +24,7 @@ OPTIONS = tuple(itertools.product((1, 2, 3), (1, 2), (1, 2), (False, True)))
 
 def check(design):
     """Refuses a design the primitives cannot draw."""
-    if design.topology != "ct3":
+    if design.topology != "ct3_first":
         raise LayoutError(f"{design.name}: no floorplan for topology {design.topology!r}")
     terminals = design.module.TERMINALS
     for name in terminals:

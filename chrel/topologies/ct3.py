@@ -1,35 +1,54 @@
-"""ct3: PMOS preamplifier with diode loads, mirrored latch, two inverters."""
+"""ct3: PMOS preamplifier with bled diode loads, mirror stage into C, cross-coupled pair between C and E."""
 
 PORTS = ("VDD", "VSS", "VIN", "VTH", "IBIAS", "OUT")
 
-# name: (drain, gate, source, bulk)
+# name: (drain, gate, source, bulk), in netlist order, which the mismatch draws follow
 TERMINALS = {
     "MB": ("IBIAS", "IBIAS", "VDD", "VDD"),
     "M5": ("S", "IBIAS", "VDD", "VDD"),
-    "M1": ("A", "VIN", "S", "S"),
-    "M2": ("B", "VTH", "S", "S"),
+    "M1": ("A", "VIN", "S", "VDD"),
+    "M2": ("B", "VTH", "S", "VDD"),
     "M3": ("A", "A", "VSS", "VSS"),
     "M4": ("B", "B", "VSS", "VSS"),
+    "M7": ("N", "IBIAS", "VDD", "VDD"),
+    "M18": ("N", "N", "VSS", "VSS"),
+    "M19": ("A", "N", "VSS", "VSS"),
+    "M20": ("B", "N", "VSS", "VSS"),
     "M8": ("C", "A", "VSS", "VSS"),
     "M9": ("D", "B", "VSS", "VSS"),
-    "M10": ("C", "C", "VDD", "VDD"),
-    "M11": ("D", "D", "VDD", "VDD"),
-    "M12": ("C", "D", "VDD", "VDD"),
-    "M13": ("D", "C", "VDD", "VDD"),
+    "M10": ("D", "D", "VDD", "VDD"),
+    "M11": ("C", "D", "VDD", "VDD"),
+    "M6": ("H", "IBIAS", "VDD", "VDD"),
+    "M12": ("E", "C", "H", "VDD"),
+    "M13": ("C", "E", "H", "VDD"),
+    "M22": ("VCL", "IBIAS", "VDD", "VDD"),
+    "M23": ("VCL", "VCL", "X", "VSS"),
+    "M24": ("X", "X", "VSS", "VSS"),
+    "M21": ("VDD", "VCL", "C", "VSS"),
     "M14": ("E", "C", "VSS", "VSS"),
-    "M15": ("E", "C", "VDD", "VDD"),
+    "M15": ("E", "IBIAS", "VDD", "VDD"),
     "M16": ("OUT", "E", "VSS", "VSS"),
     "M17": ("OUT", "E", "VDD", "VDD"),
 }
 
 # devices that must be equal in model and size
-MATCHED = (("M1", "M2"), ("M3", "M4"), ("M8", "M9"), ("M10", "M11"), ("M12", "M13"))
+MATCHED = (("M1", "M2"), ("M3", "M4"), ("M19", "M20"), ("M8", "M9"), ("M10", "M11"), ("M12", "M13"))
+
+# bias keys of the design file
+BIAS = ("ibias_ua", "tail_ua", "ih_ua", "k")
 
 # ratios the design file states, as (numerator, denominator) in W/L
-RATIOS = {"alpha": ("M12", "M10"), "k": ("M8", "M3")}
+RATIOS = {"k": ("M8", "M3")}
+
+# currents the design file states, mirrored from the reference diode MB
+CURRENTS = {"tail_ua": "M5", "ih_ua": "M6"}
+
+# internal nets that carry a wiring allowance in the design file
+WIRED = ("S", "A", "B", "N", "C", "D", "H", "E", "VCL", "X")
 
 CHANNEL = {
-    "MB": "p", "M5": "p", "M1": "p", "M2": "p", "M10": "p", "M11": "p", "M12": "p", "M13": "p",
-    "M15": "p", "M17": "p",
-    "M3": "n", "M4": "n", "M8": "n", "M9": "n", "M14": "n", "M16": "n",
+    "MB": "p", "M5": "p", "M1": "p", "M2": "p", "M7": "p", "M10": "p", "M11": "p", "M6": "p",
+    "M12": "p", "M13": "p", "M22": "p", "M15": "p", "M17": "p",
+    "M3": "n", "M4": "n", "M18": "n", "M19": "n", "M20": "n", "M8": "n", "M9": "n", "M23": "n",
+    "M24": "n", "M21": "n", "M14": "n", "M16": "n",
 }

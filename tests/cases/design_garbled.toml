@@ -1,6 +1,6 @@
 # M1 has a garbled finger count.
 name = "trig"
-topology = "ct3"
+topology = "ct3_first"
 
 [bias]
 ibias_ua = 2.0

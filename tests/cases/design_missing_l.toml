@@ -1,6 +1,6 @@
 # M3 has no length.
 name = "trig"
-topology = "ct3"
+topology = "ct3_first"
 
 [bias]
 ibias_ua = 2.0

@@ -1,6 +1,6 @@
-# A valid ct3 design that the design-file tests edit.
+# A valid ct3_first design that the design-file tests edit.
 name = "trig"
-topology = "ct3"
+topology = "ct3_first"
 
 [bias]
 ibias_ua = 2.0

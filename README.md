@@ -4,9 +4,12 @@ chrel sizes, draws and checks the trigger discriminator of a SiPM read-out chann
 discriminator follows the CITIROC fast shaper and sets OUT high while the shaped pulse on VIN lies above the
 threshold on VTH. Its area decides how many channels fit on a chip, so the block is kept small.
 
-The first block, `trig`, is the ct3 topology sized from the hand budget: a wide PMOS preamplifier with diode loads,
-a mirrored latch that gives the hysteresis, and two inverters into the 100 fF load. Its sizing lives in
+The first block, `trig`, is the ct3_first topology sized from the hand budget: a wide PMOS preamplifier with diode
+loads, a mirrored latch that gives the hysteresis, and two inverters into the 100 fF load. Its sizing lives in
 designs/trig.toml. chrel writes the SPICE netlist from it and draws the layout with its own klayout.db primitives.
+
+designs/trig.toml is the signed-off first block (topology ct3_first), and designs/trig_next.toml holds the next
+circuit (topology ct3), which is not drawn yet.
 
 ## Setting up
 
@@ -39,7 +42,11 @@ together with the bench conditions, and a test keeps the two equal.
 |---|---|---|
 | `python3 -m chrel netlist designs/trig.toml` | the design file | out/trig/design.toml, out/trig/trig.spice |
 | `python3 -m chrel layout out/trig` | out/trig/design.toml | out/trig/trig.gds, prints the bounding-box area |
-| `python3 -m chrel.first MEASURE --corner C` | the design file, specs/trigger.toml, benches/first | schematic-level runs of the first block under build/first, figures as `name = number` |
+| `python3 -m chrel.first MEASURE --corner C [--design FILE] [--no-wiring]` | the design file (designs/trig.toml by default), specs/trigger.toml, benches/first | schematic-level runs under build/first, figures as `name = number` |
+
+The runs of `chrel.first` add the design's [wiring] table (fF per internal net) as one capacitor to ground per net
+in the bench deck, never in the block netlist. `--no-wiring` leaves it out, and so does a run on an extracted netlist
+(`--netlist`), which carries its own.
 
 The measurements of the first block, before and after extraction, are in doc/notes/first_block.md. The first
 block misses the delay and offset rows, and doc/notes/decision_circuits.md records the schematic-level search for a

@@ -389,13 +389,33 @@ that meets the delay with wiring, the offset and the supply together. Meeting H1
 ## Runner
 
 `python benches/explore/run.py CANDIDATE MEASURES --corners LIST [--samples N] [--pulses 1,2] [--vdd V] [--temp T]
-[--set DEVICE.FIELD=VALUE] --tag TAG` writes the netlist from circuits.py and calls the delay, ramp, supply and
-window measures of chrel.first on it, with first's deck writing, `.spiceinit`, corner handling, mismatch seeds 1 to
-N and figure extraction, each run on one ngspice thread and at most three at once. Runs go under
-build/explore/CANDIDATE/TAG/. The decks in benches/explore are those of benches/first with the cell renamed, and
-the delay deck also writes probe.dat with A, B, E and S for looking at one delay run. benches/explore/sizes.py turns a share, a length and a mirror ratio into `--set` values for hc and prints
-the Pelgrom sum used above. The runner adds no figure extraction to what chrel.first already holds, and
-tests/test_explore.py covers the netlist writing, the settings and the finger split.
+[--set DEVICE.FIELD=VALUE] [--cap NODE=FF] --tag TAG` writes the netlist from circuits.py and calls the delay, ramp,
+supply and window measures of chrel.first on it, with first's deck writing, `.spiceinit`, corner handling, mismatch
+seeds 1 to N and figure extraction, each run on one ngspice thread and at most three at once. Runs go under
+build/explore/CANDIDATE/TAG/. `python benches/review/drive.py CANDIDATE MEASURE` takes the same options, adds the
+line, range and power-up benches and `--shift`, and writes under build/review/CANDIDATE/TAG/.
+
+Both runners use the decks of benches/first, and chrel.first renames the cell on their Xdut line to the block's
+name. The delay deck also writes probe.dat with A, B, E and S for looking at one delay run. benches/review keeps only
+the line, range and power-up decks.
+
+`--cap NODE=FF` adds a capacitor from the block's internal node to ground in the bench deck (`Cwire_c xdut.c 0 9f`),
+which is the same wiring that chrel.first takes from the [wiring] table of a design file. It was placed inside the
+block netlist before. The hc2 delay at tt with `--cap C=9 --cap D=8.3` reads 5.23 ns (1 pe) and 4.98 ns (2 pe)
+with the capacitors in the deck, as it did with them inside the block.
+
+`--design FILE` runs a design file in place of a candidate. The block is named after the design and holds its devices
+and terminals in the topology's order. `--set` applies to it as to a candidate, with `DEVICE.drop=1` and
+`DEVICE.net=D,G,S,B` included. The design's [wiring] table is used unless `--no-wiring` is given, and `--cap` adds
+nets to it or replaces their values. Runs go under build/explore/NAME/TAG/ or build/review/NAME/TAG/. The next
+circuit without its cross-coupled pair, for example, is run with
+
+    python benches/review/drive.py --design designs/trig_next.toml ramp --corners tt,ss --set M12.drop=1 --set M13.drop=1 --tag no_pair
+
+benches/explore/sizes.py turns a share, a length and a mirror ratio into `--set` values for hc and prints the
+Pelgrom sum used above. The runners add no figure extraction to what chrel.first already holds.
+tests/test_explore.py and tests/test_review.py cover the netlist writing, the settings, the finger split, the
+choice between a candidate and a design file, and the wiring in the deck.
 
 ## Not run
 
