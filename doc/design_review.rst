@@ -175,7 +175,7 @@ mc_ramp with a scratch script that is not kept.
      - ``drive delay --corners tt --samples 40 --tag mc_delay``. The own row delay_od20_mismatch with the delay
        bench.
    * - H2
-     - The schematic margin does not survive wiring. With ct3's extracted 9.0 fF on C and 8.3 fF on D added, the
+     - The schematic margin does not survive wiring. With the first block's extracted 9.0 fF on C and 8.3 fF on D added, the
        delay reads 5.98 ns at tt, 6.66 ns at ss and 6.45 ns at sf, and 6.93 ns at ss with 5 fF more on A and B and
        3 fF on E.
      - high

@@ -7,9 +7,8 @@ threshold on VTH. Its area decides how many channels fit on a chip, so the block
 The first block, `trig`, is the ct3_first topology sized from the hand budget: a wide PMOS preamplifier with diode
 loads, a mirrored latch that gives the hysteresis, and two inverters into the 100 fF load. Its sizing lives in
 designs/trig.toml. chrel writes the SPICE netlist from it and draws the layout with its own klayout.db primitives.
-
-designs/trig.toml is the signed-off first block (topology ct3_first), and designs/trig_next.toml holds the next
-circuit (topology ct3), which is not drawn yet.
+The next circuit, topology ct3, takes its hysteresis from a cross-coupled pair. Its sizing lives in
+designs/trig_next.toml, and it is not drawn yet.
 
 ## Setting up
 

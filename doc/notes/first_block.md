@@ -1,6 +1,6 @@
-# First ct3 block: sizing and schematic-level runs
+# The first block (ct3_first): sizing and schematic-level runs
 
-The first trigger discriminator is the ct3 topology sized in designs/trig.toml. This note records how we sized it,
+The first trigger discriminator is the ct3_first topology sized in designs/trig.toml. This note records how we sized it,
 what it measures at transistor level on the schematic netlist (out/trig/trig.spice, no layout parasitics), and
 where it misses the specification. It misses two binding rows, delay_od20 and offset, so the sizing stands as the
 best of the attempts below and not as a result.
