@@ -541,6 +541,8 @@ def _trips(context, bench_name, params, vth):
         figures |= statistics_of("offset_mv", offsets)
         figures |= statistics_of("hyst_mv", hysteresis)
         figures["offset_3sigma_mv"] = abs(figures["offset_mv_mean"]) + 3 * figures["offset_mv_sigma"]
+        figures["hyst_3sigma_low_mv"] = figures["hyst_mv_mean"] - 3 * figures["hyst_mv_sigma"]
+        figures["hyst_3sigma_high_mv"] = figures["hyst_mv_mean"] + 3 * figures["hyst_mv_sigma"]
         figures["hyst_none"] = sum(value < NO_HYSTERESIS_MV for value in hysteresis)
         row = context.spec.rows["hysteresis"]
         figures["hyst_below_min"] = sum(value < row["min"] for value in hysteresis)

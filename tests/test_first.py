@@ -325,6 +325,11 @@ def test_ramp_statistics(monkeypatch, context):
         abs(figures["offset_mv_mean"]) + 3 * figures["offset_mv_sigma"]
     )
     assert figures["hyst_mv_min"] < figures["hyst_mv_max"]
+    # hysteresis of about 6, 0.25 and 6 mV on a ramp drawn in 0.2 mV steps
+    assert figures["hyst_mv_mean"] == pytest.approx(4.08, abs=0.4)
+    assert figures["hyst_mv_sigma"] == pytest.approx(3.32, abs=0.4)
+    assert figures["hyst_3sigma_low_mv"] == pytest.approx(figures["hyst_mv_mean"] - 3 * figures["hyst_mv_sigma"])
+    assert figures["hyst_3sigma_high_mv"] == pytest.approx(figures["hyst_mv_mean"] + 3 * figures["hyst_mv_sigma"])
 
 
 def test_hysteresis_counts_just_past_each_limit(monkeypatch, context):
