@@ -173,6 +173,11 @@ def parse(data, source="design"):
         if len(sizes) > 1:
             names = ", ".join(group[:-1]) + f" and {group[-1]}"
             raise DesignError(f"{source}: {names} must be equal")
+    for group in module.UNITS:
+        fingers = {(devices[member].model, devices[member].w, devices[member].l) for member in group}
+        if len(fingers) > 1:
+            names = ", ".join(group[:-1]) + f" and {group[-1]}"
+            raise DesignError(f"{source}: {names} must share model, finger width and length")
     for label, (num, den) in module.RATIOS.items():
         _check_ratio(source, label, bias[label], devices[num], devices[den])
     for label, mirror in module.CURRENTS.items():

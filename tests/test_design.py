@@ -151,7 +151,7 @@ def test_next_design_loads():
     loaded = design.load(DESIGNS / "trig_next.toml")
     assert loaded.topology == "ct3"
     assert list(loaded.devices) == list(ct3.TERMINALS)
-    assert loaded.bias == {"ibias_ua": 2.0, "tail_ua": 17.0, "ih_ua": 1.875, "k": 2.0}
+    assert loaded.bias == {"ibias_ua": 2.0, "tail_ua": 20.0, "ih_ua": 2.125, "k": 2.0, "kp": 2.0}
     assert loaded.wiring["C"] == 9.0 and loaded.wiring["D"] == 8.3
 
 
@@ -236,5 +236,24 @@ def test_matched_group_of_three(monkeypatch, following):
     monkeypatch.setattr(ct3, "MATCHED", (("M19", "M20", "M18"),))
     with pytest.raises(design.DesignError, match="M19, M20 and M18 must be equal"):
         design.parse(following)
-    following["device"]["M18"]["w"] = 1.8
+    following["device"]["M18"]["w"] = 2.35
     design.parse(following)
+
+
+def test_unit_fingers_must_agree_but_counts_may_differ(following):
+    design.parse(following)
+    following["device"]["M11"]["l"] = 0.75
+    with pytest.raises(design.DesignError, match="M10 and M11 must share model, finger width and length"):
+        design.parse(following)
+
+
+def test_unit_fingers_of_another_model_fail(following):
+    following["device"]["M8"]["model"] = "nfet_01v8"
+    with pytest.raises(design.DesignError, match="M3 and M8 must share"):
+        design.parse(following)
+
+
+def test_ct3_ratio_kp(following):
+    following["bias"]["kp"] = 1.0
+    with pytest.raises(design.DesignError, match="kp = 1.0 but the sizes of M11 and M10"):
+        design.parse(following)

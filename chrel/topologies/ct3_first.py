@@ -25,6 +25,9 @@ TERMINALS = {
 # devices that must be equal in model and size
 MATCHED = (("M1", "M2"), ("M3", "M4"), ("M8", "M9"), ("M10", "M11"), ("M12", "M13"))
 
+# devices drawn from one finger size, whose finger counts set a ratio
+UNITS = ()
+
 # bias keys of the design file
 BIAS = ("ibias_ua", "tail_ua", "k", "alpha")
 
