@@ -182,9 +182,20 @@ HC2.update({
     "M26": (NL, 0.42, 2, 1, ("VDD", "VCL", "B", "VSS")),
 })
 
+# ct3 as it went to review: hc-final with M12 re-wired as the cross-coupled partner of M13 on the tail H
+CT3_G2 = dict(HC_FINAL)
+CT3_G2.update({
+    "M6": (PL, 7.5, 1, 1, ("H", "IBIAS", "VDD", "VDD")),
+    "M12": (P, 0.42, 0.15, 1, ("E", "C", "H", "VDD")),
+    "M21": (NL, 1.2, 1, 1, ("VDD", "VCL", "C", "VSS")),
+    "M14": (NL, 3, 0.15, 1, ("E", "C", "VSS", "VSS")),
+    "M15": (PL, 2, 1, 1, ("E", "IBIAS", "VDD", "VDD")),
+    "M17": (P, 5, 0.15, 1, ("OUT", "E", "VDD", "VDD")),
+})
+
 CANDIDATES = {
     "hm": HM, "ht": HT, "hb": HB, "hc": HC, "hr": HR,
-    "hm-final": HM_FINAL, "ht-final": HT_FINAL, "hc-final": HC_FINAL, "hc2": HC2,
+    "hm-final": HM_FINAL, "ht-final": HT_FINAL, "hc-final": HC_FINAL, "hc2": HC2, "ct3-g2": CT3_G2,
 }
 
 # diffusion length beside a gate, as in chrel.netlist
