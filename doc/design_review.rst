@@ -269,3 +269,140 @@ A revision, hc2 (doc/notes/decision_circuits.md, section hc2), was run against t
 (5.04 to 5.92 ns at the five corners). It does not answer H1 (7 of the 40 tt samples over 6 ns) or H3 (8.85 ns at
 ss, -40 C, 2 pe), and its offset rises to 16.58 mV. Within this topology, the changes that make A, B and D fast
 enough for the wiring cost offset, so H1 to H5 stay open against it.
+
+Review of the ct3 decision circuit with a cross-coupled pair
+------------------------------------------------------------
+
+The next circuit, topology ct3 in designs/trig_next.toml, keeps hc-final's preamplifier and gain stage and takes
+its hysteresis from a cross-coupled PMOS pair between C and E (M12 and M13 on the tail H from M6). It went through
+a design review before the final sizing. The reviewer got the requirements and the proposed sizing (the g2 attempt
+of doc/notes/decision_circuits.md, with the wiring allowance of the design file) and worked cases at the worst
+corner with transistor-level ngspice runs of the schematic, made with
+``python benches/review/drive.py --design designs/trig_next.toml MEASURE ...`` (written ``drive`` below). Every
+run carries the design file's wiring allowance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - N1
+     - The offset row fails. Over the 40 tt samples the mean is -5.69 mV and sigma 3.96 mV, so abs(mean) + 3 sigma
+       is 17.58 mV. Without mismatch the offset is -4.80 mV, of which about -1.9 mV comes from the one-sided
+       hysteresis and -2.9 mV from a rising trip taken while the clamp M21 still sources current into C (3.3 uA at
+       VIN = VTH - 15 mV).
+     - high
+     - A sink M29 of 0.67 uA from the bleed bias centres the trips. The lvt clamp M21 is weakened to 0.42/4, and a
+       standard-Vt follower M30 beside it, off at the trip, holds C at rest. Loads and mirrors go to 2.2/1.
+     - ``python -m chrel.first ramp --corner tt --samples 40 --design designs/trig_next.toml``: mean -2.92 mV,
+       sigma 3.91 mV, 14.64 mV. The row is met on the schematic and the 12.75 mV aim is missed
+       (trig:spec:offset).
+   * - N2
+     - R11 fails. The hysteresis over the 40 tt samples is 3.92 +/- 0.40 mV, so mean - 3 sigma is 2.74 mV.
+       Raising Ih (M6 8.5 um) passes R11 but takes the offset to 17.9 mV, because each mV of one-sided
+       hysteresis adds half a mV to the mean offset.
+     - high
+     - Ih of 2.1 uA on an lvt pair of 0.42/0.35, which regenerates before the output stages switch, with the
+       centring sink of N1 taking the half hysteresis out of the offset.
+     - The run of N1: 5.62 +/- 0.33 mV, 4.63 to 6.62 mV on mean -/+ 3 sigma. Closed on the schematic.
+   * - N3
+     - The delay reads 6.02 ns at sf (2 pe) and 5.91 ns at ss against the 5.1 ns aim.
+     - high
+     - A tapered output of three stages after E, the standard-Vt clamp follower, the D branch at ratio 1 with a
+       PMOS mirror of 2, an lvt second stage and a 20 uA tail.
+     - ``python -m chrel.first delay --corner C --design designs/trig_next.toml`` at the five corners: 4.74 to
+       5.83 ns. The row is met on the schematic with the wiring allowance, and the aim is missed at ss
+       (trig:spec:delay_od20).
+   * - N4
+     - R12 fails. On the 40 tt samples 4 of 40 are over 6 ns on each pulse (seeds 4, 5, 29 and 33, at most
+       7.24 ns), with no missing edge. The delay tracks the rising trip point (r = 0.97, 0.22 ns/mV).
+     - high
+     - Not fixed. Every sample within 6 ns needs about 4 ns nominal at tt with the wiring, or about 2.5 mV of
+       offset sigma. The notes record three structures tried against it.
+     - ``python -m chrel.first delay --corner tt --samples 40 --design designs/trig_next.toml``: 4 and 5 of 40
+       over 6 ns, at most 7.00 and 7.74 ns. Open in trig:spec:delay_od20 (own row delay_od20_mismatch).
+   * - N5
+     - The crossings fail on delay (1 pe / 2 pe): 8.48 / 16.75 ns at ss, -40 C, 1.14 V, 7.71 / 16.08 ns at sf,
+       -40 C, 1.14 V, 6.54 / 7.00 ns at fs, -40 C, 1.14 V, 6.18 / 6.57 ns at sf, 1.14 V and 6.06 / 6.45 ns at ss,
+       85 C, 1.14 V. H3 stays open: the cold 2 pe pulse reads 11.69, 8.98 and 6.61 ns at ss, sf and tt at 1.2 V,
+       with B at 0.280 V at rest.
+     - high
+     - Not fixed.
+     - The crossing runs of the notes (ct3 section): no 2 pe edge at ss and sf, -40 C, 1.14 V, 7.74 ns at fs,
+       -40 C, 6.62 ns at fs, 1.14 V, 6.16 ns at sf, 1.14 V and 6.42 ns at ss, 85 C, 1.14 V. The cold 2 pe pulse
+       reads 14.16, 10.54 and 7.37 ns at 1.2 V, worse than the sizing under review. Open in chrel:crossings.
+   * - N6
+     - The supply exceeds 40 uA at hot, fast crossings: 41.56 uA at ff and 40.66 uA at fs with 85 C and 1.14 V,
+       42.80 and 41.85 uA with 85 C and 1.26 V.
+     - high
+     - The D branch at ratio 1 saves current at the five corners (34.5 to 37.4 uA with a 20 uA tail), but not
+       at the hot crossings.
+     - The crossing runs: 43.32 uA (ff) and 42.01 uA (fs) at 85 C, 1.14 V, and 46.0 and 52.0 uA at 85 C, 1.26 V,
+       because C rests near the first inverter's threshold there (N8). Open in chrel:crossings.
+   * - N7
+     - The window fails at crossings: the top edge is 0.416 V at sf, -40 C, 1.14 V and the bottom edge 0.396 V
+       at fs, 85 C, 1.14 V.
+     - medium
+     - Not fixed. The preamplifier is unchanged.
+     - ``drive window --corners sf,ss --temp -40 --vdd 1.14`` and ``--corners fs,ff --temp 85`` on trig_next:
+       0.406 V at the top (sf) and 0.448 V at the bottom (fs). Open in chrel:crossings.
+   * - N8
+     - The clamp gives an offset that moves with the corner, and false toggles. At fs, 85 C, 1.26 V the trips are
+       -9.52 and -19.26 mV (offset -14.39 mV), and the line bench with VIN 10 mV below VTH flips once at fs,
+       85 C, 1.26 V and twice at 1.14 V. In the low state M14 carries 1.28 uA against the 0.5 uA of M15.
+     - medium
+     - In part: the weak lvt follower and the standard-Vt follower of N1.
+     - ``drive line --corners fs --temp 85 --vdd 1.26 --vin-mv -10`` on trig_next: no flip at 1.26 V, two at
+       1.14 V. At 85 C, 1.26 V the ramp reads -16.44 mV at fs and 2.49 mV of hysteresis at ff. No flip at the
+       five corners with VIN 10 mV below or above VTH. A lower clamp (M24 2/0.15) mends part of it and costs
+       0.4 ns at ss. Open in chrel:crossings.
+   * - N9
+     - OUT falls 26.4 to 30.9 ns after VIN drops below VTH, and 46.1 ns at fs, 85 C, 1.26 V, because E rises on
+       the 0.5 uA of M15. This sets the dead time.
+     - low
+     - Not changed. The dead time goes into the datasheet and the behavioural model.
+     - The falling edges of the five-corner delay runs on trig_next: 21.4 to 30.2 ns.
+   * - N10
+     - The 4 pe pulse at 20 mV overdrive has no edge at sf, with B at 0.056 V at rest. It is a stretch case of
+       delay_small.
+     - low
+     - Not fixed structurally.
+     - ``drive delay --corners tt,ss,ff,sf,fs --pulses 4`` on trig_next: 10.26, 10.92, 9.96, 12.59 and 8.83 ns,
+       an edge at every corner.
+   * - N11
+     - At power-up at sf, OUT rises to 0.92 V for 40 ns before it settles low, and sf at -40 C and 1.14 V flips
+       twice.
+     - low
+     - Not fixed. The power-up behaviour goes into the datasheet.
+     - ``drive powerup --corners tt,ss,ff,sf,fs --vth-mv 20 --vin-mv -10`` on trig_next: OUT settles low at every
+       corner, with two flips at fs.
+   * - N12
+     - Found in the characterisation of trig_next, not by the reviewer. With VIN 100 mV below VTH the supply
+       reads 39.6 to 40.9 uA, because the clamp sources the whole sink current of M8. The binding figure takes VIN
+       20 mV below VTH.
+     - medium
+     - Not fixed. The supply bench in signoff form must state the input of the worst state. The highest binding
+       threshold (VTH 60 mV above the baseline, VIN on the baseline) reads 36.1 to 39.3 uA.
+     - The supply runs of trig_next (idd_farlow_ua) and a copy of the supply deck with VTH at 0.41 V. Open in
+       trig:spec:supply_current.
+
+In the failing cases, ``drive`` is ``python benches/review/drive.py ct3-g2 MEASURE ... WIRE`` with the candidate
+ct3-g2 of benches/explore/circuits.py, the sizing that went to review, and WIRE the allowance of the design file
+(doc/notes/decision_circuits.md, ct3 attempts). In the covering runs, ``drive ... on trig_next`` is
+``python benches/review/drive.py --design designs/trig_next.toml``.
+
+These cases held on the sizing under review and were run again on trig_next. Without M12 and M13 the hysteresis
+reads 0.18 to 0.42 mV at the five corners (0.016 to 0.114 mV on trig_next), so the pair is the hysteresis element.
+The half-width input reads -28.8 to -38.8 mV of offset (-26.8 to -36.4 mV), inside the ramp's span. The range
+sweep flips once each way at every corner with VTH 20 and 60 mV above the baseline, and the 30 mV overdrive reads
+4.91 and 5.14 ns at ss and sf (5.29 and 4.99 ns). tt at 1.26 V reads 5.02 ns (4.83 ns). The delay bench's own
+kick stays at 1.33 mV or less (1.47 mV on trig_next, 2 pe at ss). The reviewer found S at 40 fF against the
+first block's 62 fF worth 0.03 ns. By gate area and device count trig_next scales to about 1050 and 1680 um2 from
+the first block, so its floorplan must be denser than the first block's to meet the area row.
+
+The review left the sizing with four high findings against its binding and own rows. trig_next closes N1 to N3 on
+the schematic with the wiring allowance and leaves N4 to N6 open with the figures above.
