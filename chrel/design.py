@@ -115,16 +115,26 @@ def _check_current(source, label, stated, ibias, device, reference):
         )
 
 
+def _same_names(given, expected, missing_text, unknown_text):
+    missing = [name for name in expected if name not in given]
+    if missing:
+        raise DesignError(missing_text.format(missing[0]))
+    unknown = [name for name in given if name not in expected]
+    if unknown:
+        raise DesignError(unknown_text.format(unknown[0]))
+
+
+def _alike(source, devices, group, keys, rule):
+    if len({tuple(getattr(devices[member], key) for key in keys) for member in group}) > 1:
+        names = ", ".join(group[:-1]) + f" and {group[-1]}"
+        raise DesignError(f"{source}: {names} {rule}")
+
+
 def _wiring(source, table, module, topology):
     where = f"{source}: wiring"
     if not isinstance(table, dict):
         raise DesignError(f"{where}: must be a table of nets")
-    missing = [net for net in module.WIRED if net not in table]
-    if missing:
-        raise DesignError(f"{where}: missing net {missing[0]}")
-    unknown = [net for net in table if net not in module.WIRED]
-    if unknown:
-        raise DesignError(f"{where}: {unknown[0]} is not a wired net of {topology}")
+    _same_names(table, module.WIRED, f"{where}: missing net {{}}", f"{where}: {{}} is not a wired net of {topology}")
     wiring = {}
     for net in module.WIRED:
         value = fields.number(DesignError, where, net, table[net])
@@ -158,26 +168,17 @@ def parse(data, source="design"):
     tables = data["device"]
     if not isinstance(tables, dict):
         raise DesignError(f"{source}: device must be a table of devices")
-    missing = [name for name in module.TERMINALS if name not in tables]
-    if missing:
-        raise DesignError(f"{source}: missing device {missing[0]}")
-    unknown = [name for name in tables if name not in module.TERMINALS]
-    if unknown:
-        raise DesignError(f"{source}: device {unknown[0]} is not part of {topology}")
+    _same_names(
+        tables, module.TERMINALS, f"{source}: missing device {{}}", f"{source}: device {{}} is not part of {topology}"
+    )
     devices = {
         name: _device(source, name, tables[name], module.CHANNEL[name]) for name in module.TERMINALS
     }
 
     for group in module.MATCHED:
-        sizes = {(devices[member].model, devices[member].w, devices[member].l, devices[member].nf) for member in group}
-        if len(sizes) > 1:
-            names = ", ".join(group[:-1]) + f" and {group[-1]}"
-            raise DesignError(f"{source}: {names} must be equal")
+        _alike(source, devices, group, ("model", "w", "l", "nf"), "must be equal")
     for group in module.UNITS:
-        fingers = {(devices[member].model, devices[member].w, devices[member].l) for member in group}
-        if len(fingers) > 1:
-            names = ", ".join(group[:-1]) + f" and {group[-1]}"
-            raise DesignError(f"{source}: {names} must share model, finger width and length")
+        _alike(source, devices, group, ("model", "w", "l"), "must share model, finger width and length")
     for label, (num, den) in module.RATIOS.items():
         _check_ratio(source, label, bias[label], devices[num], devices[den])
     for label, mirror in module.CURRENTS.items():
