@@ -43,6 +43,7 @@ FAILURE = re.compile(r"error|fatal|abort|too small|singular|not available|no suc
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 PRINTED = re.compile(r"^@m\.xdut\.x(\w+)\.m\S+\[(\w+)\]\s*=\s*(\S+)\s*$")
 DEVICE_VECTOR = re.compile(r"@(M\w+)\[(\w+)\]")
+EACH = re.compile(r"^.*@EACH\[.*$", re.M)  # a line repeated for every device of the design
 INSTANCE = re.compile(r"^(Xdut(?:[ \t]+\S+){6}[ \t]+)(\S+)[ \t]*$", re.I | re.M)  # the block, with its cell last
 
 
@@ -140,6 +141,7 @@ def deck_text(design, run):
     if not template.is_file():
         raise RunError(f"{template}: no such bench")
     title, _, body = template.read_text().partition("\n")
+    body = EACH.sub(lambda match: "\n".join(match[0].replace("@EACH[", f"@{name}[") for name in design.devices), body)
     unknown = [name for name, _ in DEVICE_VECTOR.findall(body) if name not in design.devices]
     if unknown:
         raise RunError(f"{template}: no device {unknown[0]} in {design.source}")

@@ -296,7 +296,7 @@ run carries the design file's wiring allowance.
        hysteresis and -2.9 mV from a rising trip taken while the clamp M21 still sources current into C (3.3 uA at
        VIN = VTH - 15 mV).
      - high
-     - A sink M29 of 0.67 uA from the bleed bias centres the trips. The lvt clamp M21 is weakened to 0.42/4, and a
+     - A sink M29 of 0.65 uA from the bleed bias centres the trips. The lvt clamp M21 is weakened to 0.42/4, and a
        standard-Vt follower M30 beside it, off at the trip, holds C at rest. Loads and mirrors go to 2.2/1.
      - ``python -m chrel.first ramp --corner tt --samples 40 --design designs/trig_next.toml``: mean -2.92 mV,
        sigma 3.91 mV, 14.64 mV. The row is met on the schematic and the 12.75 mV aim is missed
@@ -365,7 +365,8 @@ run carries the design file's wiring allowance.
        the 0.5 uA of M15. This sets the dead time.
      - low
      - Not changed. The dead time goes into the datasheet and the behavioural model.
-     - The falling edges of the five-corner delay runs on trig_next: 21.4 to 30.2 ns.
+     - The falling edges of the five-corner delay runs on trig_next, read from their delay.dat files with a
+       scratch script that is not kept: 21.4 to 30.2 ns.
    * - N10
      - The 4 pe pulse at 20 mV overdrive has no edge at sf, with B at 0.056 V at rest. It is a stretch case of
        delay_small.
@@ -387,7 +388,8 @@ run carries the design file's wiring allowance.
      - medium
      - Not fixed. The supply bench in signoff form must state the input of the worst state. The highest binding
        threshold (VTH 60 mV above the baseline, VIN on the baseline) reads 36.1 to 39.3 uA.
-     - The supply runs of trig_next (idd_farlow_ua) and a copy of the supply deck with VTH at 0.41 V. Open in
+     - The supply runs of trig_next (idd_farlow_ua) and a scratch copy of the supply deck with VTH at 0.41 V,
+       not kept. Open in
        trig:spec:supply_current.
 
 In the failing cases, ``drive`` is ``python benches/review/drive.py ct3-g2 MEASURE ... WIRE`` with the candidate

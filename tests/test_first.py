@@ -378,6 +378,22 @@ def test_deck_header_and_device_vectors(monkeypatch, context, tmp_path):
     assert "@M5[" not in text
 
 
+def test_operating_point_deck_prints_every_device(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    kit = tmp_path / first.LIBRARY
+    kit.parent.mkdir(parents=True)
+    kit.write_text("* kit\n")
+    for path in ("designs/trig.toml", "designs/trig_next.toml"):
+        loaded = design_file.load(ROOT / path)
+        run = first.Run("op", tmp_path / "run", {"vdd": 1.2}, "tt", 27.0)
+        lines = first.deck_text(loaded, run).splitlines()
+        printed = [line for line in lines if line.startswith("print @m.xdut.")]
+        assert len(printed) == len(loaded.devices)
+        for name, line in zip(loaded.devices, printed):
+            assert line.startswith(f"print {first.device_vector(loaded, name, 'id')} ")
+        assert "@EACH" not in "\n".join(lines)
+
+
 def test_deck_with_unknown_device_fails(monkeypatch, context, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     benches = tmp_path / "benches"

@@ -26,13 +26,14 @@ M13 its gate on E and its drain on C. While OUT is low, C is low, M12 conducts a
 first inverter's threshold, E falls, M13 takes over and Ih flows into C, so the falling trip needs Ih more of sink
 current than the rising one. The hysteresis is Ih over the transconductance into C, a ratio of currents, and it
 is one-sided: without more, the rising trip sits at the balance point and the falling trip Ih lower. M29, a long
-NMOS from the bleed bias N, sinks 0.67 uA from C at all times. It moves both trip points up by about 2.4 mV at tt
+NMOS from the bleed bias N, sinks 0.65 uA from C at all times. It moves both trip points up by about 2.4 mV at tt
 (w5 against k5h in the attempts below), which centres the offset enough for the offset row while the rising trip
 stays within 2 mV of VTH.
 
 The clamp on C has two followers from the replica voltage VCL (M22 to M24). M21 (lvt, 0.42/4) holds C off the rail,
 and M30 (standard Vt, 4/0.15) carries most of the clamp current at rest and holds C near 0.41 V at tt, close below
-the first inverter's threshold. Its threshold lies 0.15 to 0.2 V above M21's, so it is in deep subthreshold by the
+the first inverter's threshold. With VIN 20 mV below VTH at tt, M30 carries 5.0 uA and M21 0.37 uA
+(`python -m chrel.first op --corner tt --design designs/trig_next.toml`). Its threshold lies 0.15 to 0.2 V above M21's, so it is in deep subthreshold by the
 time C reaches the trip and moves the trip points by a fraction of a millivolt. The first inverter M14 has the
 0.5 uA current source M15 as its load. Three inverters (M16 and M17, M25 and M26, M27 and M28) follow E, each skewed
 for the rising output edge, so that E carries one small gate.
@@ -50,7 +51,7 @@ for the rising output edge, so that E carries one small gate.
 | M10, M11 | pfet_01v8_lvt | 1.5 / 0.7 | 1, 2 | D (C), D, VDD, VDD | PMOS mirror, ratio 2 into C |
 | M6 | pfet_01v8_lvt | 8.5 / 1 | 1 | H, IBIAS, VDD, VDD | tail of the pair, Ih 2.1 uA |
 | M12, M13 | pfet_01v8_lvt | 0.42 / 0.35 | 1 | E (C), C (E), H, VDD | cross-coupled pair |
-| M29 | nfet_01v8_lvt | 0.42 / 5 | 1 | C, N, VSS, VSS | centring sink, 0.67 uA |
+| M29 | nfet_01v8_lvt | 0.42 / 5 | 1 | C, N, VSS, VSS | centring sink, 0.65 uA |
 | M22, M23, M24 | pfet_01v8_lvt, nfet_01v8_lvt | 1 / 1, 1 / 0.15, 1 / 0.15 | 1 | VCL, X | clamp replica, 0.25 uA |
 | M21 | nfet_01v8_lvt | 0.42 / 4 | 1 | VDD, VCL, C, VSS | clamp follower |
 | M30 | nfet_01v8 | 4 / 0.15 | 1 | VDD, VCL, C, VSS | standard-Vt clamp follower |
@@ -108,8 +109,8 @@ window gives these figures.
 
 The supply bench also prints the state with VIN 100 mV below VTH, which the ramp reaches but the binding thresholds
 never do. It reads 39.6 to 40.9 uA, because the clamp then sources the whole sink current of M8. With VTH 60 mV
-above the baseline and VIN on the baseline, the highest binding threshold, a copy of the supply deck read 36.1 to
-39.3 uA (fs) at the five corners. The kick figures are the delay bench's own, not the kickback bench's.
+above the baseline and VIN on the baseline, the highest binding threshold, a scratch copy of the supply deck (not
+kept) read 36.1 to 39.3 uA (fs) at the five corners. The kick figures are the delay bench's own, not the kickback bench's.
 
 ### Mismatch over the 40 tt samples
 
