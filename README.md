@@ -48,5 +48,7 @@ in the bench deck, never in the block netlist. `--no-wiring` leaves it out, and 
 (`--netlist`), which carries its own.
 
 The measurements of the first block, before and after extraction, are in doc/notes/first_block.md. The first
-block misses the delay and offset rows, and doc/notes/decision_circuits.md records the schematic-level search for a
-decision circuit that meets them. The design review table is in doc/design_review.rst.
+block misses the delay and offset rows. doc/notes/decision_circuits.md holds the figures of trig_next, which meets
+the binding rows at the five corners on its schematic with the wiring allowance but not yet the delay under
+mismatch or the corner crossings, and the search that led to it. The design review table is in
+doc/design_review.rst.
