@@ -226,9 +226,10 @@ def test_mirrored_currents_just_inside_and_past_tolerance(following, label, scal
             design.parse(following)
 
 
-def test_ct3_ratio_k(following):
-    following["bias"]["k"] = 1.0
-    with pytest.raises(design.DesignError, match="k = 1.0 but the sizes of M8 and M3"):
+@pytest.mark.parametrize("label, devices", [("k", "M8 and M3"), ("kp", "M11 and M10")])
+def test_ct3_stated_ratios(following, label, devices):
+    following["bias"][label] = 1.0
+    with pytest.raises(design.DesignError, match=f"{label} = 1.0 but the sizes of {devices}"):
         design.parse(following)
 
 
@@ -252,8 +253,3 @@ def test_unit_fingers_of_another_model_fail(following):
     with pytest.raises(design.DesignError, match="M3 and M8 must share"):
         design.parse(following)
 
-
-def test_ct3_ratio_kp(following):
-    following["bias"]["kp"] = 1.0
-    with pytest.raises(design.DesignError, match="kp = 1.0 but the sizes of M11 and M10"):
-        design.parse(following)
