@@ -3,9 +3,9 @@
 from dataclasses import dataclass, field
 
 from chrel import fields
-from chrel.topologies import ct3, ct3_first
+from chrel.topologies import ct3
 
-TOPOLOGIES = {"ct3_first": ct3_first, "ct3": ct3}
+TOPOLOGIES = {"ct3": ct3}
 
 # smallest drawn length and finger width of each device the kit models
 MODELS = {
@@ -17,8 +17,7 @@ MODELS = {
 W_MIN = 0.42
 GRID = 0.005
 RATIO_TOLERANCE = 0.01
-TOP_KEYS = ("name", "topology", "bias", "device")
-WIRING_KEY = "wiring"
+TOP_KEYS = ("name", "topology", "bias", "device", "wiring")
 DEVICE_KEYS = ("model", "w", "l", "nf")
 REFERENCE = "MB"  # diode the bias currents are mirrored from
 
@@ -145,7 +144,7 @@ def _wiring(source, table, module, topology):
 
 
 def parse(data, source="design"):
-    fields.table(DesignError, source, data, TOP_KEYS, TOP_KEYS + (WIRING_KEY,))
+    fields.table(DesignError, source, data, TOP_KEYS, TOP_KEYS)
     name = data["name"]
     if not isinstance(name, str) or not name.isidentifier():
         raise DesignError(f"{source}: name must be an identifier, not {name!r}")
@@ -153,13 +152,7 @@ def parse(data, source="design"):
     if topology not in TOPOLOGIES:
         raise DesignError(f"{source}: unknown topology {topology!r}")
     module = TOPOLOGIES[topology]
-
-    # wiring table only for a topology with wired nets
-    if module.WIRED and WIRING_KEY not in data:
-        raise DesignError(f"{source}: missing {WIRING_KEY}")
-    if not module.WIRED and WIRING_KEY in data:
-        raise DesignError(f"{source}: unknown field {WIRING_KEY}")
-    wiring = _wiring(source, data[WIRING_KEY], module, topology) if module.WIRED else {}
+    wiring = _wiring(source, data["wiring"], module, topology)
 
     bias_table = data["bias"]
     fields.table(DesignError, f"{source}: bias", bias_table, module.BIAS, module.BIAS)

@@ -17,21 +17,18 @@ def valid():
     return tomllib.loads((CASES / "design_valid.toml").read_text())
 
 
-@pytest.fixture
-def following():
-    return tomllib.loads((DESIGNS / "trig_next.toml").read_text())
-
-
 def test_valid_case_loads():
     loaded = design.load(CASES / "design_valid.toml")
-    assert loaded.devices["M1"].total_w == pytest.approx(40)
+    assert loaded.devices["M1"].total_w == pytest.approx(80)
     assert loaded.devices["M1"].nf == 8
 
 
 def test_project_design_loads():
     loaded = design.load(DESIGNS / "trig.toml")
-    assert loaded.topology == "ct3_first"
-    assert loaded.wiring == {}
+    assert loaded.topology == "ct3"
+    assert list(loaded.devices) == list(ct3.TERMINALS)
+    assert loaded.bias == {"ibias_ua": 2.0, "tail_ua": 20.0, "ih_ua": 2.125, "k": 2.0, "kp": 2.0}
+    assert sorted(loaded.wiring) == sorted(ct3.WIRED)
 
 
 def test_missing_field_fails():
@@ -63,7 +60,7 @@ def test_missing_device_fails(valid):
 
 def test_unknown_device_fails(valid):
     valid["device"]["M99"] = copy.deepcopy(valid["device"]["M3"])
-    with pytest.raises(design.DesignError, match="M99 is not part of ct3_first"):
+    with pytest.raises(design.DesignError, match="M99 is not part of ct3"):
         design.parse(valid)
 
 
@@ -108,20 +105,14 @@ def test_unmatched_pair_fails(valid):
         design.parse(valid)
 
 
-@pytest.mark.parametrize("stated, passes", [(1.3, True), (1.3 * 1.0099, True), (1.3 * 1.0101, False), (1.3 * 0.9899, False)])
-def test_alpha_tolerance(valid, stated, passes):
-    valid["bias"]["alpha"] = stated
+@pytest.mark.parametrize("scale, passes", [(1.0, True), (1.0099, True), (1.0101, False), (0.9899, False)])
+def test_k_tolerance(valid, scale, passes):
+    valid["bias"]["k"] *= scale
     if passes:
         design.parse(valid)
     else:
-        with pytest.raises(design.DesignError, match="alpha"):
+        with pytest.raises(design.DesignError, match="k = "):
             design.parse(valid)
-
-
-def test_tail_current_must_follow_mirror(valid):
-    valid["bias"]["tail_ua"] = 14.0 * 1.02
-    with pytest.raises(design.DesignError, match="tail_ua"):
-        design.parse(valid)
 
 
 def test_netlist_line_and_ports(valid):
@@ -129,14 +120,8 @@ def test_netlist_line_and_ports(valid):
     text = netlist.subckt(loaded)
     assert ".subckt trig VDD VSS VIN VTH IBIAS OUT" in text
     line = netlist.device_line(loaded, "M1")
-    assert line.startswith("XM1 A VIN S S sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=8 ")
+    assert line.startswith("XM1 A VIN S VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=8 ")
     assert text.count("\nX") == len(loaded.devices)
-
-
-def test_wiring_table_on_ct3_first_fails(valid):
-    valid["wiring"] = {"C": 9.0}
-    with pytest.raises(design.DesignError, match="unknown field wiring"):
-        design.parse(valid)
 
 
 @pytest.mark.parametrize("topology", sorted(design.TOPOLOGIES))
@@ -146,22 +131,14 @@ def test_every_device_has_a_channel(topology):
     assert set(module.CURRENTS) | set(module.RATIOS) <= set(module.BIAS)
 
 
-# NEXT CIRCUIT, CT3
-def test_next_design_loads():
-    loaded = design.load(DESIGNS / "trig_next.toml")
-    assert loaded.topology == "ct3"
-    assert list(loaded.devices) == list(ct3.TERMINALS)
-    assert loaded.bias == {"ibias_ua": 2.0, "tail_ua": 20.0, "ih_ua": 2.125, "k": 2.0, "kp": 2.0}
-    assert loaded.wiring["C"] == 9.0 and loaded.wiring["D"] == 8.3
-
-
+# WIRING AND THE CROSSED PAIR
 def test_wired_nets_are_the_internal_nets():
     nets = {net for row in ct3.TERMINALS.values() for net in row}
     assert sorted(ct3.WIRED) == sorted(nets - set(ct3.PORTS))
 
 
 def test_ct3_netlist_holds_kit_devices_and_the_crossed_pair():
-    loaded = design.load(DESIGNS / "trig_next.toml")
+    loaded = design.load(DESIGNS / "trig.toml")
     lines = netlist.subckt(loaded).splitlines()
     devices = [line.split() for line in lines if line.startswith("X")]
     assert len(devices) == len(ct3.TERMINALS)
@@ -174,13 +151,13 @@ def test_ct3_netlist_holds_kit_devices_and_the_crossed_pair():
 
 
 def test_netlist_never_carries_wiring():
-    text = netlist.subckt(design.load(DESIGNS / "trig_next.toml"))
+    text = netlist.subckt(design.load(DESIGNS / "trig.toml"))
     assert not [line for line in text.splitlines() if line[:1].upper() == "C"]
 
 
-def test_zero_wiring_passes(following):
-    following["wiring"]["X"] = 0
-    assert design.parse(following).wiring["X"] == 0.0
+def test_zero_wiring_passes(valid):
+    valid["wiring"]["X"] = 0
+    assert design.parse(valid).wiring["X"] == 0.0
 
 
 @pytest.mark.parametrize(
@@ -193,63 +170,63 @@ def test_zero_wiring_passes(following):
         (lambda wiring: wiring.update(OUT=1.0), "OUT is not a wired net of ct3"),
     ],
 )
-def test_bad_wiring_fails(following, change, message):
-    change(following["wiring"])
+def test_bad_wiring_fails(valid, change, message):
+    change(valid["wiring"])
     with pytest.raises(design.DesignError, match=message):
-        design.parse(following)
+        design.parse(valid)
 
 
-def test_ct3_without_wiring_table_fails(following):
-    del following["wiring"]
+def test_ct3_without_wiring_table_fails(valid):
+    del valid["wiring"]
     with pytest.raises(design.DesignError, match="missing wiring"):
-        design.parse(following)
+        design.parse(valid)
 
 
-def test_ct3_bias_keys(following):
-    following["bias"]["alpha"] = 1.3
+def test_ct3_bias_keys(valid):
+    valid["bias"]["alpha"] = 1.3
     with pytest.raises(design.DesignError, match="unknown field alpha"):
-        design.parse(following)
-    del following["bias"]["alpha"]
-    del following["bias"]["ih_ua"]
+        design.parse(valid)
+    del valid["bias"]["alpha"]
+    del valid["bias"]["ih_ua"]
     with pytest.raises(design.DesignError, match="missing ih_ua"):
-        design.parse(following)
+        design.parse(valid)
 
 
 @pytest.mark.parametrize("scale, passes", [(1.0099, True), (0.9901, True), (1.0101, False), (0.9899, False)])
 @pytest.mark.parametrize("label", ["ih_ua", "tail_ua"])
-def test_mirrored_currents_just_inside_and_past_tolerance(following, label, scale, passes):
-    following["bias"][label] *= scale
+def test_mirrored_currents_just_inside_and_past_tolerance(valid, label, scale, passes):
+    valid["bias"][label] *= scale
     if passes:
-        design.parse(following)
+        design.parse(valid)
     else:
         with pytest.raises(design.DesignError, match=f"{label} = .* sizes of M"):
-            design.parse(following)
+            design.parse(valid)
 
 
 @pytest.mark.parametrize("label, devices", [("k", "M8 and M3"), ("kp", "M11 and M10")])
-def test_ct3_stated_ratios(following, label, devices):
-    following["bias"][label] = 1.0
+def test_ct3_stated_ratios(valid, label, devices):
+    valid["bias"][label] = 1.0
     with pytest.raises(design.DesignError, match=f"{label} = 1.0 but the sizes of {devices}"):
-        design.parse(following)
+        design.parse(valid)
 
 
-def test_matched_group_of_three(monkeypatch, following):
+def test_matched_group_of_three(monkeypatch, valid):
     monkeypatch.setattr(ct3, "MATCHED", (("M19", "M20", "M18"),))
     with pytest.raises(design.DesignError, match="M19, M20 and M18 must be equal"):
-        design.parse(following)
-    following["device"]["M18"]["w"] = 2.35
-    design.parse(following)
+        design.parse(valid)
+    valid["device"]["M18"].update(w=1.175, nf=2)
+    design.parse(valid)
 
 
-def test_unit_fingers_must_agree_but_counts_may_differ(following):
-    design.parse(following)
-    following["device"]["M11"]["l"] = 0.75
+def test_unit_fingers_must_agree_but_counts_may_differ(valid):
+    design.parse(valid)
+    valid["device"]["M11"]["l"] = 0.75
     with pytest.raises(design.DesignError, match="M10 and M11 must share model, finger width and length"):
-        design.parse(following)
+        design.parse(valid)
 
 
-def test_unit_fingers_of_another_model_fail(following):
-    following["device"]["M8"]["model"] = "nfet_01v8"
+def test_unit_fingers_of_another_model_fail(valid):
+    valid["device"]["M8"]["model"] = "nfet_01v8"
     with pytest.raises(design.DesignError, match="M3 and M8 must share"):
-        design.parse(following)
+        design.parse(valid)
 

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import stat
 from pathlib import Path
@@ -383,8 +384,7 @@ def test_operating_point_deck_prints_every_device(monkeypatch, tmp_path):
     kit = tmp_path / first.LIBRARY
     kit.parent.mkdir(parents=True)
     kit.write_text("* kit\n")
-    for path in ("designs/trig.toml", "designs/trig_next.toml"):
-        loaded = design_file.load(ROOT / path)
+    for loaded in (design_file.load(ROOT / "designs" / "trig.toml"),):
         run = first.Run("op", tmp_path / "run", {"vdd": 1.2}, "tt", 27.0)
         lines = first.deck_text(loaded, run).splitlines()
         printed = [line for line in lines if line.startswith("print @m.xdut.")]
@@ -488,7 +488,8 @@ def test_missing_given_netlist_fails_the_command(tmp_path, capsys):
 # WIRING AND THE BLOCK INSTANCE
 @pytest.fixture
 def following():
-    return design_file.load(ROOT / "designs" / "trig_next.toml")
+    """The project's design under another name, so that the renamed cell shows."""
+    return dataclasses.replace(design_file.load(ROOT / "designs" / "trig.toml"), name="trig_wired")
 
 
 @pytest.fixture
@@ -511,7 +512,7 @@ def netlist_capacitors(text):
 
 def test_deck_names_the_block_after_the_design(kit, following, tmp_path):
     text = first.deck_text(following, first.Run("ramp", tmp_path / "run", {}, "tt", 27.0))
-    assert "Xdut vdd 0 vin vth ibias out trig_next" in text.splitlines()
+    assert "Xdut vdd 0 vin vth ibias out trig_wired" in text.splitlines()
     assert " trig\n" not in text
 
 
@@ -521,7 +522,7 @@ def test_deck_holds_the_wiring_of_nonzero_nets(kit, following, tmp_path):
     expected = [f"Cwire_{net.lower()} xdut.{net.lower()} 0 {value:g}f" for net, value in wiring.items() if value]
     assert capacitors(text) == sorted(expected)
     assert len(expected) == len(following.wiring) - 1
-    assert "Cwire_c xdut.c 0 9f" in text and "Cwire_d xdut.d 0 8.3f" in text
+    assert f"Cwire_c xdut.c 0 {following.wiring['C']:g}f" in text
 
 
 def test_deck_without_wiring_holds_no_capacitor(kit, following, tmp_path):
@@ -572,13 +573,13 @@ def test_block_netlist_never_holds_a_capacitor(tmp_path, monkeypatch, following,
     fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
     run = first.Run("supply", tmp_path / "run", {"vdd": 1.2}, "tt", 27.0, wiring=wiring)
     first.simulate(following, run)
-    assert netlist_capacitors((run.folder / "trig_next.spice").read_text()) == []
+    assert netlist_capacitors((run.folder / "trig_wired.spice").read_text()) == []
     assert len(capacitors((run.folder / "deck.spice").read_text())) == len(wiring)
 
 
 def main_deck(tmp_path, options):
     build = tmp_path / "build"
-    code = first.main(["supply", "--corner", "tt", "--design", "designs/trig_next.toml", "--build", str(build), *options])
+    code = first.main(["supply", "--corner", "tt", "--design", "designs/trig.toml", "--build", str(build), *options])
     assert code == 1  # the fake ngspice prints no figures
     return (build / "supply" / "tt_1.2V_27C" / "deck.spice").read_text()
 
@@ -594,7 +595,7 @@ def test_extracted_netlist_run_holds_no_wiring(tmp_path, monkeypatch, capsys):
     fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
     monkeypatch.chdir(ROOT)
     extracted = tmp_path / "extracted.spice"
-    extracted.write_text("* extracted\n.subckt trig_next VDD VSS VIN VTH IBIAS OUT\nC0 A VSS 5f\n.ends\n")
+    extracted.write_text("* extracted\n.subckt trig VDD VSS VIN VTH IBIAS OUT\nC0 A VSS 5f\n.ends\n")
     capsys.readouterr()
     assert capacitors(main_deck(tmp_path, ["--netlist", str(extracted)])) == []
     notes = [line for line in capsys.readouterr().err.splitlines() if "wiring" in line]

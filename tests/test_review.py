@@ -32,7 +32,7 @@ def test_shift_of_unknown_device_fails():
 
 
 def test_shifted_block_takes_the_cell_name():
-    assert drive.shifted_block(TABLE, {"M1": 10}, "trig_next").startswith(".subckt trig_next VDD")
+    assert drive.shifted_block(TABLE, {"M1": 10}, "trig_other").startswith(".subckt trig_other VDD")
 
 
 def cap_context(tmp_path, monkeypatch, argv):

@@ -1,4 +1,4 @@
-"""Floorplan of the ct3_first block, drawn as the top cell of its GDS."""
+"""Floorplan of the ct3 block, drawn as the top cell of its GDS."""
 
 import itertools
 import math
@@ -10,21 +10,30 @@ from chrel.design import MODELS, W_MIN
 from chrel.layout import tech
 from chrel.layout.draw import Drawing, LayoutError, via1
 from chrel.layout.group import Group
-from chrel.layout.mos import Row, device_island, with_dummies
-from chrel.layout.pair import chain, cross_quad, pair_island
+from chrel.layout.mos import Finger, Island, Row, device_island, with_dummies
+from chrel.layout.pair import chain, cross_quad, line, mirrored, pair_island
 
-RIGHT = ("VDD", "E", "OUT", "D", "VTH")  # nets routed in the right channel, the rest go left
+TOPOLOGY = "ct3"
+# ports with a fixed channel; every other net takes the side its tracks reach sooner
+RIGHT = ("VDD", "VTH", "IBIAS", "OUT")
+LEFT = ("VSS", "VIN")
 MAX_FINGERS = 64
 MAX_TRIES = 256  # choices of rail tracks tried for the channels
+DUMMY_LENGTH = 500  # nm; dummies of longer devices are drawn this long
 
-# row counts of the bias mirror, the input pair and the loads and mirrors, and
-# whether the pair's gates face each other
-OPTIONS = tuple(itertools.product((1, 2, 3), (1, 2), (1, 2), (False, True)))
+# row counts of the bias mirror and of the input pair
+OPTIONS = tuple(itertools.product((1, 2, 3), (1, 2)))
+
+# mirror outputs of the reference, drawn in its chain where they share its finger size
+MIRRORED = ("M5",)
+
+# matched groups drawn as one arrangement, and the finger counts each needs
+EVEN = ("M1", "M2", "M3", "M4", "M8", "M9", "M10", "M11", "M12", "M13", "M19", "M20")
 
 
 def check(design):
     """Refuses a design the primitives cannot draw."""
-    if design.topology != "ct3_first":
+    if design.topology != TOPOLOGY:
         raise LayoutError(f"{design.name}: no floorplan for topology {design.topology!r}")
     terminals = design.module.TERMINALS
     for name in terminals:
@@ -48,24 +57,34 @@ def check(design):
         for key, value in (("w", device.w), ("l", device.l)):
             if abs(value / (tech.GRID * tech.DBU) - round(value / (tech.GRID * tech.DBU))) > 1e-6:
                 raise LayoutError(f"{name}: {key} = {value} is off the {tech.GRID} nm grid")
-    for first, second in design.module.MATCHED:
-        a, b = design.devices[first], design.devices[second]
-        if (a.model, a.w, a.l, a.nf) != (b.model, b.w, b.l, b.nf):
-            raise LayoutError(f"{first} and {second} must be equal to be drawn as a pair")
+    for group in design.module.MATCHED:
+        sizes = {(design.devices[name].model, design.devices[name].w, design.devices[name].l,
+                  design.devices[name].nf) for name in group}
+        if len(sizes) > 1:
+            raise LayoutError(f"{', '.join(group)} must be equal to be drawn as one group")
+    for group in design.module.UNITS:
+        sizes = {(design.devices[name].model, design.devices[name].w, design.devices[name].l) for name in group}
+        if len(sizes) > 1:
+            raise LayoutError(f"{', '.join(group)} must share one finger size to be drawn together")
+    for name in EVEN:
+        if design.devices[name].nf % 2:
+            raise LayoutError(f"{name}: a common-centroid group needs an even finger count, not {design.devices[name].nf}")
 
 
 class Block:
-    """From the bottom: latch and output PMOS in a VDD well, every NMOS in one p-tap
-    ring, the input pair in its own well on S, and the bias mirror in a VDD well."""
+    """From the bottom: output stage, latch and the small PMOS in a VDD well, every
+    NMOS in one p-tap ring, the input pair in a well of its own on VDD, and the
+    bias mirror in a VDD well."""
 
-    def __init__(self, design, bias_rows=1, pair_rows=1, load_rows=1, gates_inside=False):
+    def __init__(self, design, bias_rows=1, pair_rows=1):
         self.design = design
         self.terminals = design.module.TERMINALS
         self.drawing = Drawing(design.name)
         self.groups = {}
         self.channels = []
         self.routes = []
-        self._build(bias_rows, pair_rows, load_rows, gates_inside)
+        self._build(bias_rows, pair_rows)
+        self._check_centroids()
 
     # DEVICES
     def _size(self, name):
@@ -76,104 +95,207 @@ class Block:
         model = self.design.devices[name].model
         return MODELS[model]["channel"], model.endswith("_lvt")
 
-    def _rows(self, tag, parts, rail):
-        """Rows of islands given as (devices, island), one row for each model flavour."""
-        flavours = {}
-        for names, island in parts:
-            flavour = {self._model(name) for name in names}
-            if len(flavour) != 1:
-                raise LayoutError(f"{tag}: {' and '.join(names)} differ in model and cannot share an island")
-            flavours.setdefault(flavour.pop(), []).append(island)
-        rows = []
-        for index, ((channel, lvt), islands) in enumerate(flavours.items()):
-            islands = [part for island in islands for part in with_dummies(island, rail)]
-            name = f"{self.design.name}_{tag}" + (f"_{index}" if len(flavours) > 1 else "")
-            rows.append(Row(name, islands, rail, channel, lvt))
-        return rows
+    def _piece(self, name, count):
+        drain, gate = self.terminals[name][:2]
+        return (name, count, drain, gate, self._size(name)[1])
 
+    def _row(self, tag, parts, rail):
+        """One row of parts given as (devices, islands, dummies); every device of a row shares a model flavour."""
+        flavour = {self._model(name) for names, _, _ in parts for name in names}
+        if len(flavour) != 1:
+            raise LayoutError(f"{tag}: devices of two models cannot share a row")
+        channel, lvt = flavour.pop()
+        islands = []
+        for _, group, dummies in parts:
+            for island in group:
+                for part in (with_dummies(island, rail, DUMMY_LENGTH) if dummies else [island]):
+                    if islands and _lone_dummy(islands[-1]) and _lone_dummy(part):
+                        continue
+                    islands.append(part)
+        return Row(f"{self.design.name}_{tag}", islands, rail, channel, lvt)
+
+    # PARTS
     def _single(self, name):
         width, length, nf = self._size(name)
         drain, gate, source, _ = self.terminals[name]
-        return device_island(name, width, length, nf, drain, gate, source)
+        if source in self.design.module.WIRED and drain not in self.design.module.WIRED:
+            # the inner strips are fewer, so they take the internal node
+            drain, source = source, drain
+        return (name,), [device_island(name, width, length, nf, drain, gate, source)], nf > 1
+
+    def _chain(self, *names):
+        """Single-finger devices of one width in series, each sharing a strip with the next."""
+        width = self._size(names[0])[0]
+        first, following = self.terminals[names[0]], self.terminals[names[1]]
+        shared = first[0] if first[0] in (following[0], following[2]) else first[2]
+        strips = [first[2] if shared == first[0] else first[0]]
+        fingers = []
+        for name in names:
+            drain, gate, source, _ = self.terminals[name]
+            w, length, nf = self._size(name)
+            if nf != 1 or w != width:
+                raise LayoutError(f"{name}: a chain takes single fingers of one width")
+            if strips[-1] not in (drain, source):
+                raise LayoutError(f"{name}: shares no strip with the device before it")
+            fingers.append(Finger(name, gate, length))
+            strips.append(source if strips[-1] == drain else drain)
+        return names, [Island(width, fingers, strips)], False
 
     def _couple(self, first, second):
         """A matched pair on one island, with its drains and gates from the topology."""
+        width, length, nf = self._size(first)
         source = self.terminals[first][2]
         a = (first, *self.terminals[first][:2])
         b = (second, *self.terminals[second][:2])
-        return (first, second), pair_island(a, b, *self._size(first), source)
+        return (first, second), [pair_island(a, b, width, length, nf, source)], True
 
-    def _pair(self, tag, first, second, rows):
+    def _cross(self, first, second):
+        """A matched pair over two rows, swapped between them."""
         width, length, nf = self._size(first)
-        source, rail = self.terminals[first][2:]
-        if rows == 2 and nf % 2 == 0:
-            a = (first, *self.terminals[first][:2])
-            b = (second, *self.terminals[second][:2])
-            islands = cross_quad(a, b, width, length, nf, source)
-            return [row for index, island in enumerate(islands)
-                    for row in self._rows(f"{tag}{index}", [((first, second), island)], rail)]
-        return self._rows(tag, [self._couple(first, second)], rail)
+        source = self.terminals[first][2]
+        a = (first, *self.terminals[first][:2])
+        b = (second, *self.terminals[second][:2])
+        top, bottom = cross_quad(a, b, width, length, nf, source)
+        return [((first, second), [top], True), ((first, second), [bottom], True)]
 
-    def _mirror(self, rows):
-        """MB inside M5 where both have one size, the mirror over up to three rows."""
-        w_b, l_b, nf_b = self._size("MB")
-        w_t, l_t, nf_t = self._size("M5")
-        drain_b, gate, source, rail = self.terminals["MB"]
-        drain_t = self.terminals["M5"][0]
-        if (w_b, l_b, self._model("MB")) != (w_t, l_t, self._model("M5")):
-            return self._rows("tail", [(("MB",), self._single("MB")), (("M5",), self._single("M5"))], rail)
-        doubles = nf_t // 2
-        rows = max(1, min(rows, doubles + nf_b // 2))
+    def _ratio(self, outer, inner):
+        """inner in the middle of outer, units of two fingers each side."""
+        width = self._size(outer)[0]
+        source = self.terminals[outer][2]
+        half = self._size(outer)[2] // 2
+        pieces = [self._piece(outer, half), self._piece(inner, self._size(inner)[2]), self._piece(outer, half)]
+        return (outer, inner), line(width, pieces, source), True
+
+    def _loads(self):
+        """Loads and mirrors over two rows, the second the first turned end for end."""
+        names = ("M3", "M8", "M4", "M9")
+        width = self._size("M3")[0]
+        source = self.terminals["M3"][2]
+        first = line(width, [self._piece(name, self._size(name)[2] // 2) for name in names], source)
+        return [(names, first, True), (names, mirrored(first), True)]
+
+    def _bias(self, rows):
+        """The reference diode MB amid the mirror outputs of its finger size, over up to three rows."""
+        width, length, nf_b = self._size("MB")
+        source = self.terminals["MB"][2]
+        chained = [name for name in MIRRORED
+                   if (self._size(name)[:2], self._model(name)) == ((width, length), self._model("MB"))]
+        apart = [name for name in MIRRORED if name not in chained]
+        doubles = [name for name in chained for _ in range(self._size(name)[2] // 2)]
+        singles = [name for name in ["MB"] + chained if self._size(name)[2] % 2]
+        centre = nf_b // 2
+        rows = max(1, min(rows, len(doubles) + centre))
         middle = rows // 2
-        inside = min(doubles, max(0, -(-(doubles + nf_b // 2) // rows) - nf_b // 2))
-        if rows == 1:
-            inside = doubles
-        outside = [2] * (doubles - inside)
-        shares = [outside[index::rows - 1] if rows > 1 else [] for index in range(rows - 1)]
-        shares.insert(middle, [2] * inside)
+        share = -(-(len(doubles) + centre) // rows)
+        lines = [[] for _ in range(rows)]
+        for index, name in enumerate(doubles):
+            target = index // share if index // share < rows else rows - 1
+            lines[target].append(name)
+        while len(lines[middle]) + centre > share and middle + 1 < rows:
+            lines[middle + 1].insert(0, lines[middle].pop())
+        half = len(lines[middle]) // 2
+        lines[middle][half:half] = ["MB"] * centre
+        ends = [[] for _ in range(rows)]
+        for name in singles:
+            row = min((row for row in range(rows) if len(ends[row]) < 2),
+                      key=lambda row: len(lines[row]), default=None)
+            if row is None:
+                raise LayoutError(f"{name}: no island end is left for its odd finger")
+            ends[row].append(name)
         result = []
-        for index, share in enumerate(shares):
-            units = [("M5", count, drain_t, gate, l_t) for count in share]
-            if index == middle:
-                half = len(units) // 2
-                units = units[:half] + [("MB", 2, drain_b, gate, l_b)] * (nf_b // 2) + units[half:]
-                if nf_b % 2:
-                    units.append(("MB", 1, drain_b, gate, l_b))
-            if index == 0 and nf_t % 2:
-                units.insert(0, ("M5", 1, drain_t, gate, l_t))
-            if not units:
-                continue
-            result += self._rows(f"tail{index}", [(("MB", "M5"), chain(w_b, units, source))], rail)
-        return result
+        for index in range(rows):
+            units = [self._unit(name, 2) for name in lines[index]]
+            if ends[index]:
+                units.insert(0, self._unit(ends[index][0], 1))
+            if len(ends[index]) > 1:
+                units.append(self._unit(ends[index][1], 1))
+            names = tuple(dict.fromkeys(unit[0] for unit in units))
+            result.append([(names, [chain(width, units, source)], True)] if units else [])
+        for name in apart:
+            shortest = min(range(rows), key=lambda row: sum(len(self._fingers(part)) for part in result[row]))
+            result[shortest].append(self._single(name))
+        return [row for row in result if row]
+
+    def _unit(self, name, count):
+        drain, gate = self.terminals[name][:2]
+        return (name, count, drain, gate, self._size(name)[1])
+
+    @staticmethod
+    def _fingers(part):
+        return [finger for island in part[1] for finger in island.fingers]
 
     # GROUPS
-    def _build(self, bias_rows, pair_rows, load_rows, gates_inside):
+    def _build(self, bias_rows, pair_rows):
         sides = {net: "right" for net in RIGHT}
-        latch = self._rows("cross", [self._couple("M10", "M11"), self._couple("M12", "M13")], "VDD")
-        output_p = self._rows("outp", [(("M15",), self._single("M15")), (("M17",), self._single("M17"))], "VDD")
-        output_n = self._rows("outn", [(("M14",), self._single("M14")), (("M16",), self._single("M16"))], "VSS")
-        mirrors = self._pair("mirror", "M8", "M9", load_rows)
-        loads = self._pair("load", "M3", "M4", load_rows)
-        inputs = self._pair("input", "M1", "M2", pair_rows)
-        bias = self._mirror(bias_rows)
+        single = self._single
+        rows = {}
 
+        # each entry is a list of rows, and each row a list of parts, from the bottom of its group
+        rows["latch"] = [
+            [single("M6"), single("M7"), single("M22")],
+            [single("M26"), single("M28")],
+            [self._ratio("M11", "M10"), self._couple("M12", "M13"), single("M17"), single("M15")],
+        ]
+        loads = self._loads()
+        bleeds = self._cross("M19", "M20")
+        rows["nmos"] = [
+            [single("M30"), single("M16"), single("M25"), single("M27")],
+            [self._chain("M23", "M24"), self._chain("M29", "M21"), single("M14")],
+            [loads[0]],
+            [loads[1]],
+            [bleeds[0], single("M18")],
+            [bleeds[1]],
+        ]
+        if pair_rows == 2:
+            rows["pair"] = [[part] for part in self._cross("M1", "M2")]
+        else:
+            rows["pair"] = [[self._couple("M1", "M2")]]
+        rows["bias"] = self._bias(bias_rows)
+
+        rails = {"latch": "VDD", "nmos": "VSS", "pair": "S", "bias": "VDD"}
+        drawn = {
+            tag: [self._row(f"{tag}{index}", parts, rails[tag]) for index, parts in enumerate(entries)]
+            for tag, entries in rows.items()
+        }
+        sides.update(_nearer_sides(drawn.values()))
         name = self.design.name
-        upper = Group(f"{name}_latch", output_p + latch, "p", "VDD", sides, flip_first=True)
-        nmos = Group(f"{name}_nmos", output_n + mirrors + loads, "n", "VSS", sides, flip_first=True)
-        pair = Group(f"{name}_pair", inputs, "p", "S", sides, flip_first=gates_inside)
-        mirror = Group(f"{name}_bias", bias, "p", "VDD", sides)
+        order = [
+            Group(f"{name}_latch", drawn["latch"], "p", "VDD", sides),
+            Group(f"{name}_nmos", drawn["nmos"], "n", "VSS", sides, flip_first=True),
+            Group(f"{name}_pair", drawn["pair"], "p", "VDD", sides, own_well=True),
+            Group(f"{name}_bias", drawn["bias"], "p", "VDD", sides),
+        ]
 
         # RINGS
-        upper.add_ring()
-        nmos.add_ring()
-        pair.add_ring()
-        mirror.add_ring()
+        for group in order:
+            group.add_ring()
 
-        order = [upper, nmos, pair, mirror]
         self.groups = {group.name.rsplit("_", 1)[1]: group for group in order}
         self._stack(order)
         self._route()
         self._label()
+
+    def _check_centroids(self):
+        """Every matched group of the topology, drawn, shares one centroid within a grid step."""
+        for group in self.design.module.MATCHED + self.design.module.UNITS:
+            found = {name: self.centroid(name) for name in group}
+            xs = [point[0] for point in found.values()]
+            ys = [point[1] for point in found.values()]
+            if max(xs) - min(xs) > tech.GRID or max(ys) - min(ys) > tech.GRID:
+                raise LayoutError(f"{', '.join(group)}: centroids differ, {found}")
+
+    def centroid(self, name):
+        """Mean gate centre of a device's fingers, in the top cell."""
+        points = []
+        for group, trans in self.placed:
+            for row, row_trans, _ in group.placed:
+                for device, left, right, index in row.fingers:
+                    if device == name:
+                        point = db.Point((left + right) // 2, row.islands[index].width // 2)
+                        points.append((trans * row_trans).trans(point))
+        if not points:
+            raise LayoutError(f"{name} is not drawn")
+        return (sum(p.x for p in points) / len(points), sum(p.y for p in points) / len(points))
 
     def _stack(self, order):
         """Places the groups upwards, their tap frames aligned on the left at x = 0."""
@@ -193,7 +315,8 @@ class Block:
     @staticmethod
     def _gap(below, above, shift):
         if below.channel == "p" and above.channel == "p":
-            space = tech.NWELL_SPACE if below.rail != above.rail else 0
+            apart = below.rail != above.rail or below.own_well or above.own_well
+            space = tech.NWELL_SPACE if apart else 0
             return tech.snap(shift + below.envelope().top + space - above.envelope().bottom)
         if below.channel == "n" and above.channel == "n":
             return tech.snap(shift + below.frame.top + tech.DIFF_SPACE - above.frame.bottom)
@@ -303,6 +426,24 @@ class Block:
     def area_um2(self):
         box = self.drawing.extent()
         return box.width() * box.height() * tech.DBU * tech.DBU
+
+
+def _nearer_sides(groups):
+    """Side of each net whose tracks, summed over the rows, run the shorter way to the group's edge."""
+    lengths = {}
+    for rows in groups:
+        width = max(row.width for row in rows)
+        for row in rows:
+            for track in row.tracks:
+                if track.net in RIGHT + LEFT or track.net == row.rail:
+                    continue
+                left, right = lengths.get(track.net, (0, 0))
+                lengths[track.net] = (left + track.left, right + width - track.right)
+    return {net: "right" if right < left else "left" for net, (left, right) in lengths.items()}
+
+
+def _lone_dummy(island):
+    return len(island.fingers) == 1 and island.fingers[0].device is None
 
 
 def best(design):

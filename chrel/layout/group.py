@@ -60,7 +60,7 @@ def _reach(members, direction):
 class Group:
     """Rows stacked in one frame; add_ring then draws the tap ring on the frame."""
 
-    def __init__(self, name, rows, channel, rail, sides=None, flip_first=False):
+    def __init__(self, name, rows, channel, rail, sides=None, flip_first=False, own_well=False):
         if not rows:
             raise LayoutError(f"{name}: a group needs at least one row")
         if channel not in RING_KIND:
@@ -74,6 +74,7 @@ class Group:
         self.rail = rail
         self.sides = sides or {}
         self.flip_first = flip_first
+        self.own_well = own_well  # never merged with a neighbouring well on the same net
         self.drawing = Drawing(name)
         self.ring = None
         self._stack()
@@ -184,11 +185,34 @@ class Group:
                 self.ports.append(Port(track.net, y, side, edge))
 
     def add_ring(self):
-        """Draws the guard ring on the frame, with vias where the rail's tracks cross it."""
+        """Draws the guard ring on the frame, with vias where the rail's tracks cross it.
+
+        Where no row has a track on the ring's net, a short met2 stub on the
+        bottom bar of the ring takes the net out to the channel.
+        """
         vias = [(ring.side_centre(self.frame, port.side), port.y) for port in self.ports if port.net == self.rail]
+        if not vias:
+            vias.append(self._stub())
         self.ring = ring.guard_ring(f"{self.name}_ring", self.inner, RING_KIND[self.channel], vias, self.bars)
         self.drawing.place(self.ring)
         return self.ring
+
+    def _stub(self):
+        # The via stands on the bottom bar clear of the corner, where the ring's
+        # metal encloses it at both ends.
+        side = self.sides.get(self.rail, "left")
+        y = self.frame.bottom + tech.TAP_WIDTH // 2 // tech.GRID * tech.GRID
+        half = tech.WIRE // 2
+        reach = tech.TAP_WIDTH + tech.VIA
+        if side == "left":
+            x = self.frame.left + reach
+            left, right, edge = self.frame.left - OVERHANG, x + tech.VIA_REACH, self.frame.left
+        else:
+            x = self.frame.right - reach
+            left, right, edge = x - tech.VIA_REACH, self.frame.right + OVERHANG, self.frame.right
+        self.drawing.box("met2", left, y - half, right, y + half)
+        self.ports.append(Port(self.rail, y, side, edge))
+        return x, y
 
     def envelope(self):
         """Outer box of the group: its well, or the tap frame of an NMOS group."""

@@ -65,17 +65,18 @@ def device_island(device, width, length, nf, drain, gate, source):
     return Island(width, [Finger(device, gate, length)] * nf, strips)
 
 
-def with_dummies(island, rail):
+def with_dummies(island, rail, longest=None):
     """Adds a dummy at each end, tied to the rail.
 
     A dummy shares the end strip when that strip is the rail. Where the end strip
     is a drain the dummy gets an island of its own, so that it stays shorted.
+    A dummy is no longer than longest, where that is given.
     """
     fingers = list(island.fingers)
     strips = list(island.strips)
     before, after = [], []
-    first = Finger(None, rail, fingers[0].length)
-    last = Finger(None, rail, fingers[-1].length)
+    first = Finger(None, rail, min(fingers[0].length, longest or fingers[0].length))
+    last = Finger(None, rail, min(fingers[-1].length, longest or fingers[-1].length))
     if strips[0] == rail:
         fingers.insert(0, first)
         strips.insert(0, rail)

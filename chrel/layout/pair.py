@@ -82,3 +82,32 @@ def chain(width, units, source):
         else:
             raise LayoutError(f"{device}: a single finger must stand at an end of its island")
     return Island(width, fingers, strips)
+
+
+def line(width, pieces, source):
+    """Islands from pieces in order, each (device, count, drain, gate, length).
+
+    A piece of even count is drawn as units of two fingers around a drain. An odd
+    piece puts one finger at an island end with its drain outward, so an odd piece
+    after the first closes its island and the next piece starts a new one.
+    """
+    islands, units = [], []
+    for device, count, drain, gate, length in pieces:
+        if count < 1:
+            raise LayoutError(f"{device}: a piece needs one finger or more")
+        doubles = [(device, 2, drain, gate, length)] * (count // 2)
+        if count % 2 == 0:
+            units += doubles
+        elif not units:
+            units = [(device, 1, drain, gate, length)] + doubles
+        else:
+            islands.append(chain(width, units + doubles + [(device, 1, drain, gate, length)], source))
+            units = []
+    if units:
+        islands.append(chain(width, units, source))
+    return islands
+
+
+def mirrored(islands):
+    """The same islands read from the other end."""
+    return [Island(island.width, island.fingers[::-1], island.strips[::-1]) for island in reversed(islands)]
