@@ -2,26 +2,42 @@ PYTHON ?= python3
 DESIGN ?= trig
 OUT := out/$(DESIGN)
 CHREL := $(PYTHON) -m chrel
+INSTALLED := build/install.stamp
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all netlist layout signoff test check clean
+.PHONY: all install netlist layout signoff wiring test check clean
 
 all: signoff
 
-netlist:
+# INSTALL
+install: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	@mkdir -p $(@D)
+	@touch $@
+
+# BUILD
+netlist: $(INSTALLED)
 	$(CHREL) netlist designs/$(DESIGN).toml -o $(OUT)
 
-layout: netlist
+layout: netlist $(INSTALLED)
 	$(CHREL) layout $(OUT)
 
-signoff: layout
+# The sign-off build line calls chrel as well.
+signoff: layout $(INSTALLED)
 	signoff run signoff/$(DESIGN).toml
 
-test:
+# Extracted wiring against the design's allowance, with the total cross-checked against the report.
+wiring: signoff
+	$(CHREL) wiring $(OUT) build/signoff/$(DESIGN)/netlists/$(DESIGN).spice --report build/signoff/$(DESIGN)/report.json
+
+# TEST
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
-check: test signoff
+check: test wiring
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

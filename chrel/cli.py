@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from chrel import design as design_file
-from chrel import netlist
+from chrel import netlist, wiring
 
 
 def _netlist(args):
@@ -29,6 +29,19 @@ def _layout(args):
     print(f"area_um2 = {area:.3f}")
 
 
+def _wiring(args):
+    design = design_file.load(Path(args.folder) / "design.toml")
+    found = wiring.measure(design, args.netlist)
+    figure = wiring.cross_check(found, args.report, design.name) if args.report else None
+    for line in wiring.table(found):
+        print(line)
+    if figure is not None:
+        print(f"signoff_wiring_ff = {figure:.3f}")
+    for line in wiring.excess(found):
+        print(f"chrel: {line}", file=sys.stderr)
+    return 1 if found.over else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="chrel")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -42,13 +55,18 @@ def main(argv=None):
     command.add_argument("folder")
     command.set_defaults(run=_layout)
 
+    command = commands.add_parser("wiring", help="hold the wiring of an extracted netlist to the design's allowance")
+    command.add_argument("folder")
+    command.add_argument("netlist")
+    command.add_argument("--report", help="report.json of the sign-off run, to cross-check the total")
+    command.set_defaults(run=_wiring)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        return args.run(args) or 0
     except design_file.DesignError as error:
         print(f"chrel: {error}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 EXPLORE = ROOT / "benches" / "explore"
 NEXT = str(ROOT / "designs" / "trig.toml")
+DESIGN_WIRING = tomllib.loads(Path(NEXT).read_text())["wiring"]
 sys.path.insert(0, str(EXPLORE))
 
 import circuits  # noqa: E402
@@ -107,7 +109,7 @@ def test_design_block_takes_settings():
 @pytest.mark.parametrize(
     "options, expected",
     [
-        (["--cap", "C=12"], {"C": 12.0, "D": 8.3}),
+        (["--cap", "C=12"], {"C": 12.0, "D": DESIGN_WIRING["D"]}),
         (["--no-wiring"], {}),
         (["--no-wiring", "--cap", "E=2"], {"E": 2.0}),
     ],

@@ -1,9 +1,11 @@
 import dataclasses
+import shutil
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from chrel import cli
 from chrel import design as design_file
 from chrel.layout import floorplan, mos, pair, tech
 from chrel.layout.draw import LayoutError
@@ -12,6 +14,22 @@ from chrel.layout.group import Group
 DESIGN = Path(__file__).parents[1] / "designs" / "trig.toml"
 CONDUCTORS = ("diff", "poly", "licon", "li", "mcon", "met1", "via1", "met2")
 
+# sizings other than the drawn one, each still within the floorplan's rules
+SIZINGS = [
+    {"M1": {"nf": 6}, "M2": {"nf": 6}},
+    {"M1": {"nf": 16, "w": 0.42}, "M2": {"nf": 16, "w": 0.42}},
+    {"M3": {"nf": 4, "l": 0.15}, "M4": {"nf": 4, "l": 0.15}, "M9": {"nf": 4, "l": 0.15}, "M8": {"nf": 8, "l": 0.15}},
+    {"M3": {"nf": 6}, "M4": {"nf": 6}, "M9": {"nf": 6}, "M8": {"nf": 2}},
+    {"MB": {"nf": 3}, "M5": {"nf": 21}},
+    {"M10": {"nf": 4}, "M11": {"nf": 2}},
+    {"M11": {"nf": 6}},
+    {"M12": {"nf": 4}, "M13": {"nf": 4}},
+    {"M19": {"nf": 6}, "M20": {"nf": 6}},
+    {"M17": {"l": 4.0, "nf": 16}},
+    {"M30": {"nf": 3}, "M28": {"nf": 1}, "M18": {"nf": 2}},
+]
+LONE_MB = {"MB": {"nf": 1, "w": 2.0}}  # M5 leaves the reference chain
+
 
 @pytest.fixture(scope="module")
 def trig():
@@ -19,11 +37,20 @@ def trig():
 
 
 @pytest.fixture(scope="module")
+def block(trig):
+    return floorplan.best(trig)
+
+
+@pytest.fixture(scope="module")
 def drawn(trig, tmp_path_factory):
     path, area = floorplan.write(trig, tmp_path_factory.mktemp("gds"))
+    return read(path), area
+
+
+def read(path):
     layout = db.Layout()
     layout.read(str(path))
-    return layout, area
+    return layout
 
 
 def resized(design, **changes):
@@ -74,6 +101,87 @@ def rail_row(nf, rail="S"):
 def track_net(nets, row, net):
     track = next(track for track in row.tracks if track.net == net)
     return nets.at("met2", (track.left + track.right) // 2, track.y)
+
+
+# FINGERS OF A BLOCK IN TOP-CELL COORDINATES
+def gate_boxes(block):
+    found = []
+    for group, group_trans in block.placed:
+        for row, row_trans, _ in group.placed:
+            for device, left, right, index in row.fingers:
+                box = db.Box(left, 0, right, row.islands[index].width)
+                found.append((device, box.transformed(group_trans * row_trans)))
+    return found
+
+
+def finger_counts(block):
+    counts = {}
+    for device, _ in gate_boxes(block):
+        if device is not None:
+            counts[device] = counts.get(device, 0) + 1
+    return counts
+
+
+def matched_groups(design):
+    return design.module.MATCHED + design.module.UNITS
+
+
+def centroid(boxes, name):
+    centres = [box.center() for device, box in boxes if device == name]
+    return (sum(point.x for point in centres) / len(centres), sum(point.y for point in centres) / len(centres))
+
+
+def centroid_spread(boxes, group):
+    found = [centroid(boxes, name) for name in group]
+    return max(max(point[axis] for point in found) - min(point[axis] for point in found) for axis in (0, 1))
+
+
+def drawn_gates(layout, name):
+    top = layout.cell(name)
+    return (region(layout, top, "poly") & region(layout, top, "diff")).merged()
+
+
+def rows_of(block):
+    return [row for group, _ in block.placed for row, _, _ in group.placed]
+
+
+def island_of(block, name):
+    return next(island for row in rows_of(block) for island in row.islands
+                if name in [finger.device for finger in island.fingers])
+
+
+def lone_dummy(island):
+    return all(finger.device is None for finger in island.fingers)
+
+
+def dummy_faults(design, block):
+    """Islands that lack a dummy they need or hold one they should not."""
+    matched = {name for group in matched_groups(design) for name in group}
+    faults = []
+    for row in rows_of(block):
+        islands = row.islands
+        served = set()
+        for index, island in enumerate(islands):
+            if lone_dummy(island):
+                continue
+            names = sorted({finger.device for finger in island.fingers if finger.device})
+            if not any(name in matched or design.devices[name].nf > 1 for name in names):
+                if any(finger.device is None for finger in island.fingers):
+                    faults.append(f"{row.name}: {names} has a dummy")
+                continue
+            for end, step in ((0, -1), (-1, 1)):
+                if island.fingers[end].device is None:
+                    continue
+                neighbour = index + step
+                if not (0 <= neighbour < len(islands) and lone_dummy(islands[neighbour])):
+                    faults.append(f"{row.name}: {names} has no dummy on one end")
+                served.add(neighbour)
+        for index, island in enumerate(islands):
+            if lone_dummy(island) and index not in served:
+                faults.append(f"{row.name}: dummy island {index} serves no device")
+            if index and lone_dummy(island) and lone_dummy(islands[index - 1]):
+                faults.append(f"{row.name}: dummy islands {index - 1} and {index} are not merged")
+    return faults
 
 
 def test_derived_sizes_meet_the_minimums():
@@ -134,15 +242,34 @@ def test_drain_end_dummy_stands_on_its_own_island():
     assert islands[1].strips == ["S", "S"]
 
 
+@pytest.mark.parametrize("length, dummy", [(350, 350), (500, 500), (505, 500), (4000, 500)])
+def test_dummies_of_long_devices_are_capped(length, dummy):
+    islands = mos.with_dummies(mos.device_island("MX", 1000, length, 2, "D", "G", "S"), "S", 500)
+    fingers = [finger for island in islands for finger in island.fingers]
+    assert [finger.length for finger in fingers] == [dummy, length, length, dummy]
+    uncapped = mos.with_dummies(mos.device_island("MX", 1000, length, 2, "D", "G", "S"), "S")
+    assert {finger.length for island in uncapped for finger in island.fingers} == {length}
+
+
+def test_block_dummies_keep_to_the_cap(block):
+    fingers = [finger for row in rows_of(block) for finger in row.fingers]
+    assert max(right - left for device, left, right, _ in fingers if device is None) == floorplan.DUMMY_LENGTH
+    assert {right - left for device, left, right, _ in fingers if device == "M19"} == {4000}
+
+
 def test_island_with_strips_missing_fails():
     with pytest.raises(LayoutError, match="one strip more"):
         mos.Island(1000, [mos.Finger("MX", "G", 350)], ["S"])
 
 
-# COMMON CENTROID
-def centroid(island, device):
+# FINGER ORDERS
+def place_centroid(island, device):
     places = [index for index, finger in enumerate(island.fingers) if finger.device == device]
     return sum(places) / len(places)
+
+
+def on_drains(island, drains):
+    return all(drains[finger.device] in island.strips[index:index + 2] for index, finger in enumerate(island.fingers))
 
 
 @pytest.mark.parametrize("nf", [2, 4, 6, 8, 12, 16])
@@ -150,13 +277,13 @@ def test_even_pairs_share_a_centroid(nf):
     island = pair.pair_island(("M1", "A", "VIN"), ("M2", "B", "VTH"), 5000, 1000, nf, "S")
     assert sum(finger.device == "M1" for finger in island.fingers) == nf
     assert sum(finger.device == "M2" for finger in island.fingers) == nf
-    assert centroid(island, "M1") == centroid(island, "M2")
+    assert place_centroid(island, "M1") == place_centroid(island, "M2")
 
 
 @pytest.mark.parametrize("nf", [1, 3, 5])
 def test_odd_pairs_sit_within_a_pitch(nf):
     island = pair.pair_island(("M1", "A", "VIN"), ("M2", "B", "VTH"), 5000, 1000, nf, "S")
-    assert abs(centroid(island, "M1") - centroid(island, "M2")) <= 1
+    assert abs(place_centroid(island, "M1") - place_centroid(island, "M2")) <= 1
 
 
 def test_cross_quad_swaps_the_rows():
@@ -172,9 +299,7 @@ def test_cross_quad_of_odd_count_fails():
 def test_every_finger_lands_on_its_drain():
     for nf in range(1, 17):
         island = pair.pair_island(("M3", "A", "A"), ("M4", "B", "B"), 4000, 2000, nf, "VSS")
-        for index, finger in enumerate(island.fingers):
-            drain = {"M3": "A", "M4": "B"}[finger.device]
-            assert drain in island.strips[index:index + 2]
+        assert on_drains(island, {"M3": "A", "M4": "B"}), nf
 
 
 def test_single_finger_inside_a_chain_fails():
@@ -183,10 +308,82 @@ def test_single_finger_inside_a_chain_fails():
         pair.chain(1000, units, "VDD")
 
 
+# LINES OF PIECES
+DRAINS = {"MA": "A", "MB": "B", "MC": "C"}
+
+
+def pieces(*counts):
+    return [(name, count, DRAINS[name], "G", 350) for name, count in zip(DRAINS, counts)]
+
+
+def devices(islands):
+    return [[finger.device for finger in island.fingers] for island in islands]
+
+
+def test_line_of_even_pieces_is_one_island():
+    islands = pair.line(1000, pieces(2, 4, 2), "S")
+    assert devices(islands) == [["MA"] * 2 + ["MB"] * 4 + ["MC"] * 2]
+    assert islands[0].strips[::2] == ["S"] * 5
+
+
+def test_odd_first_piece_opens_the_island():
+    islands = pair.line(1000, pieces(1, 2), "S")
+    assert devices(islands) == [["MA", "MB", "MB"]]
+    assert islands[0].strips == ["A", "S", "B", "S"]
+
+
+def test_odd_piece_after_the_first_closes_its_island():
+    islands = pair.line(1000, pieces(2, 3, 2), "S")
+    assert devices(islands) == [["MA", "MA", "MB", "MB", "MB"], ["MC", "MC"]]
+    assert islands[0].strips[-1] == "B"
+    assert all(on_drains(island, DRAINS) for island in islands)
+
+
+def test_line_of_odd_pieces_pairs_them_off():
+    islands = pair.line(1000, pieces(1, 1, 1), "S")
+    assert devices(islands) == [["MA", "MB"], ["MC"]]
+    assert all(on_drains(island, DRAINS) for island in islands)
+
+
+def test_empty_piece_fails():
+    with pytest.raises(LayoutError, match="one finger or more"):
+        pair.line(1000, pieces(2, 0), "S")
+
+
+def test_mirrored_reads_the_islands_from_the_other_end():
+    islands = pair.line(1000, pieces(2, 3, 2), "S")
+    turned = pair.mirrored(islands)
+    assert devices(turned) == [["MC", "MC"], ["MB", "MB", "MB", "MA", "MA"]]
+    assert turned[1].strips == islands[0].strips[::-1]
+    assert pair.mirrored(turned) == islands
+
+
 # TRACKS
 def two_gate_row():
     island = mos.Island(1000, [mos.Finger("MX", "G", 350), mos.Finger("MY", "H", 350)], ["S", "D", "E"])
     return mos.Row("probe", mos.with_dummies(island, "S"), "S", "p", True)
+
+
+def gate_row(gates, quiet):
+    fingers = [mos.Finger(f"M{index}", net, 350) for index, net in enumerate(gates)]
+    strips = ["S" if index % 2 == 0 else "D" for index in range(len(gates) + 1)]
+    return mos.Row("probe", [mos.Island(1000, fingers, strips)], "S", "p", True, quiet)
+
+
+@pytest.mark.parametrize("gates, quiet, order, shields", [
+    (["C", "E"], ("N",), ["C", "E"], 1),
+    (["C", "N"], ("N",), ["C", "N"], 0),
+    (["N", "C"], ("N",), ["C", "N"], 0),
+    (["C", "E", "N"], ("N",), ["C", "N", "E"], 0),
+    (["C", "E", "F", "N"], ("N",), ["C", "N", "E", "F"], 1),
+    (["C", "N"], None, ["C", "N"], 1),
+])
+def test_shields_stand_only_between_two_switching_gates(gates, quiet, order, shields):
+    row = gate_row(gates, quiet)
+    assert sorted(row.gate_y, key=row.gate_y.get, reverse=True) == order
+    assert len(row.shield_y) == shields
+    ys = sorted([*row.gate_y.values(), *row.shield_y], reverse=True)
+    assert all(high - low == tech.TRACK_PITCH for high, low in zip(ys, ys[1:]))
 
 
 def test_a_rail_shield_runs_between_gate_tracks():
@@ -220,11 +417,21 @@ def test_strip_straps_stop_at_their_track():
     assert (mcons - region(layout, cell, "met1")).is_empty()
 
 
-def test_latch_nodes_leave_on_opposite_sides(trig):
-    block = floorplan.best(trig)
-    assert {side for side, _, _ in block.ports["C"]} == {"left"}
-    assert {side for side, _, _ in block.ports["D"]} == {"right"}
-    assert {side for side, _, _ in block.ports["VIN"]} != {side for side, _, _ in block.ports["VTH"]}
+# CHANNEL SIDES
+@pytest.mark.parametrize("turned, side", [(False, "right"), (True, "left")])
+def test_a_net_leaves_on_its_nearer_side(turned, side):
+    islands = [mos.device_island("MX", 1000, 350, 4, "D", "G", "S"),
+               mos.Island(1000, [mos.Finger("MY", "G", 350)], ["S", "Q"])]
+    row = mos.Row("probe", pair.mirrored(islands) if turned else islands, "S", "p", True)
+    sides = floorplan._nearer_sides([[row]])
+    assert sides["Q"] == side
+    assert "S" not in sides
+
+
+def test_fixed_ports_keep_their_side(block):
+    for net in floorplan.RIGHT + floorplan.LEFT:
+        side = "right" if net in floorplan.RIGHT else "left"
+        assert {entry[0] for entry in block.ports[net]} == {side}, net
 
 
 # GUARD RINGS
@@ -247,8 +454,7 @@ def test_each_ring_is_closed_around_its_devices(drawn):
 
 
 def test_pair_well_has_no_tap_but_its_ring(trig):
-    block = floorplan.Block(trig)
-    well = block.groups["pair"]
+    well = floorplan.Block(trig).groups["pair"]
     layout, cell = emit(well.drawing)
     tap = region(layout, cell, "tap")
     ring_layout, ring_cell = emit(well.ring)
@@ -258,8 +464,7 @@ def test_pair_well_has_no_tap_but_its_ring(trig):
     assert region(layout, cell, "tap").is_empty()
 
 
-def test_rail_tracks_land_on_the_ring(trig):
-    block = floorplan.Block(trig)
+def test_rail_tracks_land_on_the_ring(block):
     for group in block.groups.values():
         layout, cell = emit(group.drawing)
         nets = Nets(layout, cell)
@@ -269,23 +474,100 @@ def test_rail_tracks_land_on_the_ring(trig):
             assert on_ring == (port.net == group.rail), (group.name, port.net)
 
 
+def test_pair_ring_reaches_vdd_through_its_stub(block, drawn, trig):
+    well = block.groups["pair"]
+    assert well.rail == "VDD" and {row.rail for row in well.rows} == {"S"}
+    assert all(track.net != "VDD" for row in well.rows for track in row.tracks)
+    assert {finger.gate for row in well.rows for island in row.islands
+            for finger in island.fingers if finger.device is None} == {"S"}
+    stubs = [port for port in well.ports if port.net == "VDD"]
+    assert len(stubs) == 1
+    assert well.frame.bottom < stubs[0].y < well.frame.bottom + tech.TAP_WIDTH
+
+    # ring, VDD label and S tracks in the written top cell
+    layout, _ = drawn
+    top = layout.cell(trig.name)
+    nets = Nets(layout, top)
+    trans = next(trans for group, trans in block.placed if group is well)
+    frame = well.frame.transformed(trans)
+    ring_net = nets.at("met1", frame.left + tech.TAP_WIDTH // 2, frame.center().y)
+    labels = {}
+    for metal in ("met1", "met2"):
+        for text in top.shapes(layout.layer(*tech.LAYERS[tech.LABEL[metal][0]])).each():
+            if text.is_text():
+                point = text.text.trans.disp
+                labels[text.text.string] = nets.at(metal, point.x, point.y)
+    assert ring_net == labels["VDD"]
+    assert ring_net != labels["VSS"]
+    source = next(port for port in well.ports if port.net == "S")
+    assert ring_net != nets.at("met2", source.x + trans.disp.x, source.y + trans.disp.y)
+
+
+def test_pair_well_keeps_its_space_from_the_bias_well(trig, monkeypatch):
+    block = floorplan.Block(trig)
+    placed = {group.name.rsplit("_", 1)[1]: (group, trans) for group, trans in block.placed}
+    (below, low), (above, high) = placed["pair"], placed["bias"]
+    assert below.rail == above.rail == "VDD"
+    gap = above.envelope().transformed(high).bottom - below.envelope().transformed(low).top
+    assert gap == tech.NWELL_SPACE
+    monkeypatch.setattr(below, "own_well", False)
+    shift = floorplan.Block._gap(below, above, low.disp.y)
+    assert above.envelope().bottom + shift == below.envelope().transformed(low).top
+
+
 def test_every_diffusion_lies_within_the_latchup_distance_of_a_tap(trig, tmp_path):
     tall = resized(trig, **{name: {"w": 10.0, "nf": 16} for name in ("M3", "M4", "M8", "M9")})
-    block = floorplan.best(tall)
-    assert block.groups["nmos"].bars
+    assert floorplan.best(tall).groups["nmos"].bars
     path, _ = floorplan.write(tall, tmp_path)
-    layout = db.Layout()
-    layout.read(str(path))
+    layout = read(path)
     top = layout.cell(trig.name)
     near = region(layout, top, "tap").sized(tech.nm(14.9))
     assert (region(layout, top, "diff") - near).is_empty()
 
 
-def test_devices_of_two_models_take_two_rows(trig):
-    mixed = resized(trig, M17={"model": "pfet_01v8_lvt", "l": 0.35})
-    rows = floorplan.best(mixed).groups["latch"].rows
-    assert {"M17"} in [set(row.devices()) for row in rows]
-    assert {"M15"} in [set(row.devices()) for row in rows]
+# DEVICES OF THE BLOCK
+def test_matched_groups_share_a_centroid(block, drawn, trig):
+    boxes = gate_boxes(block)
+    for group in matched_groups(trig):
+        assert centroid_spread(boxes, group) <= tech.GRID, group
+
+    # the records are the gates of the written GDS
+    layout, area = drawn
+    assert block.area_um2 == pytest.approx(area)
+    gates = drawn_gates(layout, trig.name)
+    assert gates.count() == len(boxes)
+    assert (gates ^ db.Region([box for _, box in boxes])).is_empty()
+    dummies = sum(device is None for device, _ in boxes)
+    assert len(boxes) == sum(device.nf for device in trig.devices.values()) + dummies
+
+
+@pytest.mark.parametrize("option", floorplan.OPTIONS)
+def test_every_option_keeps_the_centroids(trig, option):
+    boxes = gate_boxes(floorplan.Block(trig, *option))
+    for group in matched_groups(trig):
+        assert centroid_spread(boxes, group) <= tech.GRID, group
+
+
+def test_every_device_is_drawn_once_with_its_fingers(block, trig):
+    assert finger_counts(block) == {name: trig.devices[name].nf for name in trig.module.TERMINALS}
+
+
+@pytest.mark.parametrize("changes", [{}] + SIZINGS + [LONE_MB])
+def test_dummies_stand_where_they_are_needed(trig, changes):
+    design = resized(trig, **changes)
+    assert dummy_faults(design, floorplan.best(design)) == []
+
+
+@pytest.mark.parametrize("name, strips", [("M30", ["VDD", "C", "VDD"]), ("M25", ["VSS", "G", "VSS"])])
+def test_internal_node_takes_the_inner_strips(block, name, strips):
+    island = island_of(block, name)
+    places = [index for index, finger in enumerate(island.fingers) if finger.device == name]
+    assert island.strips[places[0]:places[-1] + 2] == strips
+
+
+def test_devices_of_two_models_cannot_share_a_row(trig):
+    with pytest.raises(LayoutError, match="two models cannot share a row"):
+        floorplan.best(resized(trig, M17={"model": "pfet_01v8"}))
 
 
 # TOP CELL
@@ -304,15 +586,24 @@ def test_every_port_is_labelled_on_metal(drawn, trig):
     assert sorted(found) == sorted(trig.module.PORTS)
 
 
-def test_area_is_the_bounding_box(drawn, trig):
-    layout, area = drawn
+def test_printed_area_is_the_bounding_box(tmp_path, capsys, trig):
+    shutil.copyfile(DESIGN, tmp_path / "design.toml")
+    assert cli.main(["layout", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    area = float(printed["area_um2"])
+    layout = read(tmp_path / f"{trig.name}.gds")
     box = layout.cell(trig.name).dbbox()
-    assert area == pytest.approx(box.width() * box.height(), abs=1e-6)
+    assert area == pytest.approx(box.width() * box.height(), abs=5e-4)
     assert 0 < area < 1500
 
 
-def test_area_is_the_sum_of_the_primitives(trig):
-    block = floorplan.best(trig)
+def test_layout_of_a_folder_without_design_fails(tmp_path, capsys):
+    assert cli.main(["layout", str(tmp_path)]) == 2
+    assert "design.toml" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.gds"))
+
+
+def test_area_is_the_sum_of_the_primitives(block):
     total = db.Box()
     for group, trans in block.placed:
         total += group.drawing.extent().transformed(trans)
@@ -329,19 +620,16 @@ def test_the_smallest_floorplan_wins_in_either_order(trig, monkeypatch):
         assert floorplan.best(trig).area_um2 == pytest.approx(min(areas))
 
 
-@pytest.mark.parametrize("changes", [
-    {"M1": {"nf": 1}, "M2": {"nf": 1}},
-    {"M1": {"nf": 16, "w": 0.42}, "M2": {"nf": 16, "w": 0.42}},
-    {"M3": {"nf": 5, "l": 0.15}, "M4": {"nf": 5, "l": 0.15}},
-    {"M5": {"nf": 1}, "MB": {"nf": 1, "w": 2.0}},
-    {"M10": {"nf": 3, "w": 10.0}, "M11": {"nf": 3, "w": 10.0}, "M17": {"l": 4.0, "nf": 16}},
-])
+@pytest.mark.parametrize("changes", SIZINGS)
 def test_other_sizings_draw(trig, tmp_path, changes):
-    path, area = floorplan.write(resized(trig, **changes), tmp_path)
-    layout = db.Layout()
-    layout.read(str(path))
+    design = resized(trig, **changes)
+    path, area = floorplan.write(design, tmp_path)
+    layout = read(path)
     box = layout.cell(trig.name).dbbox()
     assert area == pytest.approx(box.width() * box.height(), abs=1e-6)
+    block = floorplan.best(design)
+    assert finger_counts(block) == {name: device.nf for name, device in design.devices.items()}
+    assert drawn_gates(layout, trig.name).count() == len(gate_boxes(block))
 
 
 # REFUSED INPUT
@@ -393,12 +681,18 @@ def test_other_topology_fails(trig):
         floorplan.check(dataclasses.replace(trig, topology="ct3-native"))
 
 
-def test_next_circuit_is_not_drawn_yet():
-    following = design_file.load(DESIGN.parent / "trig_next.toml")
-    with pytest.raises(LayoutError, match="no floorplan for topology 'ct3'"):
-        floorplan.check(following)
-
-
 def test_unequal_pair_fails(trig):
-    with pytest.raises(LayoutError, match="M1 and M2 must be equal"):
-        floorplan.check(resized(trig, M2={"nf": trig.devices["M1"].nf + 1}))
+    with pytest.raises(LayoutError, match="M1, M2 must be equal"):
+        floorplan.check(resized(trig, M2={"nf": trig.devices["M1"].nf + 2}))
+
+
+def test_odd_cross_coupled_pair_fails(trig):
+    floorplan.check(resized(trig, M12={"nf": 4}, M13={"nf": 4}))
+    with pytest.raises(LayoutError, match="M12: a common-centroid group needs an even finger count, not 3"):
+        floorplan.check(resized(trig, M12={"nf": 3}, M13={"nf": 3}))
+
+
+@pytest.mark.parametrize("changes", [{"M24": {"w": 1.005}}, {"M21": {"nf": 2}}])
+def test_chain_of_unlike_fingers_fails(trig, changes):
+    with pytest.raises(LayoutError, match="a chain takes single fingers of one width"):
+        floorplan.best(resized(trig, **changes))

@@ -17,6 +17,9 @@ TOPOLOGY = "ct3"
 # ports with a fixed channel; every other net takes the side its tracks reach sooner
 RIGHT = ("VDD", "VTH", "IBIAS", "OUT")
 LEFT = ("VSS", "VIN")
+# bias and rail nets, which need no shield from a neighbouring gate track
+QUIET = ("VDD", "VSS", "IBIAS", "N", "VCL", "X", "H", "S")
+FAST = ("C", "E", "F", "D")  # nodes whose wiring costs the most delay, routed nearest the groups
 MAX_FINGERS = 64
 MAX_TRIES = 256  # choices of rail tracks tried for the channels
 DUMMY_LENGTH = 500  # nm; dummies of longer devices are drawn this long
@@ -112,7 +115,7 @@ class Block:
                     if islands and _lone_dummy(islands[-1]) and _lone_dummy(part):
                         continue
                     islands.append(part)
-        return Row(f"{self.design.name}_{tag}", islands, rail, channel, lvt)
+        return Row(f"{self.design.name}_{tag}", islands, rail, channel, lvt, QUIET)
 
     # PARTS
     def _single(self, name):
@@ -210,7 +213,8 @@ class Block:
             if len(ends[index]) > 1:
                 units.append(self._unit(ends[index][1], 1))
             names = tuple(dict.fromkeys(unit[0] for unit in units))
-            result.append([(names, [chain(width, units, source)], True)] if units else [])
+            dummies = any(self._size(name)[2] > 1 for name in names)
+            result.append([(names, [chain(width, units, source)], dummies)] if units else [])
         for name in apart:
             shortest = min(range(rows), key=lambda row: sum(len(self._fingers(part)) for part in result[row]))
             result[shortest].append(self._single(name))
@@ -371,8 +375,9 @@ class Block:
                 low, high = low - grow, high + grow
             spans.append((entries[0][1], low, high, net))
         lanes = []
-        # longest first, so that the nets spanning the block keep to the groups
-        for side, low, high, net in sorted(spans, key=lambda span: span[1] - span[2]):
+        # the decision nodes first, then the longest, so that those keep to the groups
+        order = sorted(spans, key=lambda span: (span[3] not in FAST, span[1] - span[2]))
+        for side, low, high, net in order:
             near = [frame for frame in frames
                     if frame.bottom - tech.TRACK_PITCH < high and low < frame.top + tech.TRACK_PITCH]
             direction = -1 if side == "left" else 1

@@ -106,7 +106,7 @@ class Row:
     tracks laid over the diffusion, one track for each net of the row.
     """
 
-    def __init__(self, name, islands, rail, channel, lvt):
+    def __init__(self, name, islands, rail, channel, lvt, quiet=None):
         if not islands:
             raise LayoutError(f"{name}: a row needs at least one island")
         self.name = name
@@ -114,6 +114,7 @@ class Row:
         self.rail = rail
         self.channel = channel
         self.lvt = lvt
+        self.quiet = quiet  # gate nets that need no shield; None shields every pair
         self.drawing = Drawing(name)
         self.fingers = []  # (device, left, right, island index)
         self.tracks = []
@@ -127,9 +128,30 @@ class Row:
         strips = _ordered(net for island in self.islands for net in island.strips if net != self.rail)
         # the rail runs between the first two signals, which then couple less
         strips = strips[:1] + [self.rail] + strips[1:]
-        self.gate_y = {net: GATE_TRACK - 2 * index * tech.TRACK_PITCH for index, net in enumerate(gates)}
-        self.shield_y = [GATE_TRACK - (2 * index - 1) * tech.TRACK_PITCH for index in range(1, len(gates))]
+        self.gate_y, self.shield_y = {}, []
+        y = GATE_TRACK
+        for index, net in enumerate(self._gate_order(gates)):
+            if index:
+                previous = list(self.gate_y)[-1]
+                if self.quiet is None or not {net, previous} & set(self.quiet):
+                    y -= tech.TRACK_PITCH
+                    self.shield_y.append(y)
+                y -= tech.TRACK_PITCH
+            self.gate_y[net] = y
         self.strip_y = {net: SD_TRACK + index * tech.TRACK_PITCH for index, net in enumerate(strips)}
+
+    def _gate_order(self, gates):
+        """Quiet gate nets between the switching ones, so that fewer shields are needed."""
+        if self.quiet is None:
+            return gates
+        loud = [net for net in gates if net not in self.quiet]
+        calm = [net for net in gates if net in self.quiet]
+        order = []
+        while loud or calm:
+            for pool in (loud, calm):
+                if pool:
+                    order.append(pool.pop(0))
+        return order
 
     def _via(self, net, x, y):
         via1(self.drawing, x, y)

@@ -4,18 +4,15 @@ chrel sizes, draws and checks the trigger discriminator of a SiPM read-out chann
 discriminator follows the CITIROC fast shaper and sets OUT high while the shaped pulse on VIN lies above the
 threshold on VTH. Its area decides how many channels fit on a chip, so the block is kept small.
 
-The first block, `trig`, is the ct3_first topology sized from the hand budget: a wide PMOS preamplifier with diode
-loads, a mirrored latch that gives the hysteresis, and two inverters into the 100 fF load. Its sizing lives in
-designs/trig.toml. chrel writes the SPICE netlist from it and draws the layout with its own klayout.db primitives.
-The next circuit, topology ct3, takes its hysteresis from a cross-coupled pair. Its sizing lives in
-designs/trig_next.toml, and it is not drawn yet.
+The block, `trig`, is the ct3 topology: a wide PMOS preamplifier with bled diode loads, a mirror stage into the
+decision node C, a cross-coupled PMOS pair that gives the hysteresis, and a tapered chain of inverters into the
+100 fF load. Its sizing lives in designs/trig.toml. chrel writes the SPICE netlist from it and draws the layout with
+its own klayout.db primitives.
 
 ## Setting up
 
-The machine needs ngspice, Magic, netgen, KLayout and the sky130A process under `$PDK_ROOT`, and the sign-off tool
-`signoff` on the PATH. chrel itself installs with pip:
-
-    python3 -m pip install -e '.[test]'
+The machine must already have ngspice, Magic, netgen, KLayout and the sky130A process under `$PDK_ROOT`, and the
+sign-off tool `signoff` on the PATH. Two make targets then cover the work.
 
 Build the trig block from its design file and run the sign-off on it:
 
@@ -24,6 +21,11 @@ Build the trig block from its design file and run the sign-off on it:
 Run the tests, the build and the sign-off, and print the open items:
 
     make check
+
+Both start by installing chrel and pytest with pip into the interpreter that `python3` names, as an editable
+install. A stamp in build/ records it, and the install runs again only when pyproject.toml changes or after
+`make clean`. Make stops if `python3` is missing or the install fails. Another interpreter can be chosen with
+`make PYTHON=...`.
 
 ## Sign-off
 
@@ -41,6 +43,7 @@ together with the bench conditions, and a test keeps the two equal.
 |---|---|---|
 | `python3 -m chrel netlist designs/trig.toml` | the design file | out/trig/design.toml, out/trig/trig.spice |
 | `python3 -m chrel layout out/trig` | out/trig/design.toml | out/trig/trig.gds, prints the bounding-box area |
+| `python3 -m chrel wiring out/trig NETLIST [--report REPORT]` | out/trig/design.toml, an extracted netlist, signoff's report.json | the wiring of each internal net against the design's allowance; fails on a net over it |
 | `python3 -m chrel.first MEASURE --corner C [--design FILE] [--no-wiring]` | the design file (designs/trig.toml by default), specs/trigger.toml, benches/first | schematic-level runs under build/first, figures as `name = number` |
 
 The runs of `chrel.first` add the design's [wiring] table (fF per internal net) as one capacitor to ground per net

@@ -1,6 +1,11 @@
 # Decision circuits
 
-The next trigger circuit is the ct3 topology of chrel/topologies/ct3.py, sized in designs/trig_next.toml. It keeps
+The trigger circuit is the ct3 topology of chrel/topologies/ct3.py. This note records its schematic-level sizing
+as trig_next, before it was drawn, and the search that led to it. The drawn block, its layout sizing and its
+figures after extraction are in doc/notes/trig.md. The file designs/trig_next.toml left main with the switch-over,
+and the commands below that name it ran on commit 07a2e88.
+
+trig_next is the ct3 topology sized for the schematic. It keeps
 the preamplifier and the mirror stage of hc-final (below), and it takes its hysteresis from a cross-coupled PMOS
 pair between C and the first inverter's output E. On the schematic with the wiring allowance it meets every binding
 row at the five corners: 4.60 to 5.83 ns of delay, 14.64 mV of offset over the 40 tt samples, 4.9 to 6.6 mV of
@@ -9,8 +14,7 @@ of the 40 tt samples over 6 ns on the 1 and 2 pe pulses) and several 1.14 V and 
 there, from hc-final on.
 
 Every figure in this note comes from transistor-level ngspice runs at schematic level. The runs of trig_next carry
-the design file's wiring allowance unless the text says otherwise. No layout, extraction or `signoff run` of the
-new circuit exists yet.
+the design file's wiring allowance unless the text says otherwise.
 
 ## ct3 with a cross-coupled pair (trig_next)
 

@@ -1,9 +1,10 @@
 # The first block (ct3_first): sizing and schematic-level runs
 
-The first trigger discriminator is the ct3_first topology sized in designs/trig.toml. This note records how we sized it,
-what it measures at transistor level on the schematic netlist (out/trig/trig.spice, no layout parasitics), and
-where it misses the specification. It misses two binding rows, delay_od20 and offset, so the sizing stands as the
-best of the attempts below and not as a result.
+The first trigger discriminator was the ct3_first topology, signed off in CI as trig until the ct3 block with a
+cross-coupled pair replaced it. The topology, its floorplan and its design file have left the tool, so the
+commands below no longer run on main. They ran on commit 07a2e88, where designs/trig.toml still held this sizing,
+and this note keeps the figures as history. The block misses two binding rows, delay_od20 and offset, so the
+sizing stood as the best of the attempts below and not as a result.
 
 ## Sizing
 
