@@ -19,7 +19,6 @@ RIGHT = ("VDD", "VTH", "IBIAS", "OUT")
 LEFT = ("VSS", "VIN")
 # bias and rail nets, which need no shield from a neighbouring gate track
 QUIET = ("VDD", "VSS", "IBIAS", "N", "VCL", "X", "H", "S")
-FAST = ("C", "E", "F", "D")  # nodes whose wiring costs the most delay, routed nearest the groups
 MAX_FINGERS = 64
 MAX_TRIES = 256  # choices of rail tracks tried for the channels
 DUMMY_LENGTH = 500  # nm; dummies of longer devices are drawn this long
@@ -375,9 +374,8 @@ class Block:
                 low, high = low - grow, high + grow
             spans.append((entries[0][1], low, high, net))
         lanes = []
-        # the decision nodes first, then the longest, so that those keep to the groups
-        order = sorted(spans, key=lambda span: (span[3] not in FAST, span[1] - span[2]))
-        for side, low, high, net in order:
+        # longest first, so that the nets spanning the block keep to the groups
+        for side, low, high, net in sorted(spans, key=lambda span: span[1] - span[2]):
             near = [frame for frame in frames
                     if frame.bottom - tech.TRACK_PITCH < high and low < frame.top + tech.TRACK_PITCH]
             direction = -1 if side == "left" else 1
