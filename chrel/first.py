@@ -496,7 +496,7 @@ def measure_supply(context):
                 raise error
             found = read_figures(text, run.log)
             names = [f"{kind}_{state}_{unit}" for state in SUPPLY_STATES
-                     for kind, unit in (("idd", "ua"), ("inv_n", "ua"), ("inv_p", "ua"), ("out", "v"))]
+                     for kind, unit in (("idd", "ua"), ("out", "v"))]
             need(found, names, run.log)
             for state, high in zip(SUPPLY_STATES, (False, True, False, True)):
                 level = found[f"out_{state}_v"]

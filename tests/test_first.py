@@ -284,7 +284,7 @@ def test_delay_over_limit_count(monkeypatch, context):
 def supply_text(idd_low, idd_high, out_high=1.2):
     lines = []
     for state, idd, out in (("low", idd_low, 0.0), ("high", idd_high, out_high), ("farlow", 20, 0.0), ("farhigh", 20, 1.2)):
-        lines += [f"idd_{state}_ua = {idd}", f"inv_n_{state}_ua = 0.01", f"inv_p_{state}_ua = 0.01", f"out_{state}_v = {out}"]
+        lines += [f"idd_{state}_ua = {idd}", f"out_{state}_v = {out}"]
     return "\n".join(lines) + "\n"
 
 

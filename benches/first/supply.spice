@@ -23,14 +23,10 @@ Cload out 0 {cload}
 alter vin dc = $&vlow
 op
 let idd = -i(vdd)*1e6
-let inverter_n = abs(@M14[id])*1e6
-let inverter_p = abs(@M15[id])*1e6
 let vout = v(out)
 let vc = v(xdut.c)
 let vd = v(xdut.d)
 echo "idd_low_ua = $&idd"
-echo "inv_n_low_ua = $&inverter_n"
-echo "inv_p_low_ua = $&inverter_p"
 echo "out_low_v = $&vout"
 echo "c_low_v = $&vc"
 echo "d_low_v = $&vd"
@@ -39,14 +35,10 @@ echo "d_low_v = $&vd"
 alter vin dc = $&vhigh
 op
 let idd = -i(vdd)*1e6
-let inverter_n = abs(@M14[id])*1e6
-let inverter_p = abs(@M15[id])*1e6
 let vout = v(out)
 let vc = v(xdut.c)
 let vd = v(xdut.d)
 echo "idd_high_ua = $&idd"
-echo "inv_n_high_ua = $&inverter_n"
-echo "inv_p_high_ua = $&inverter_p"
 echo "out_high_v = $&vout"
 echo "c_high_v = $&vc"
 echo "d_high_v = $&vd"
@@ -55,14 +47,10 @@ echo "d_high_v = $&vd"
 alter vin dc = $&vfarlow
 op
 let idd = -i(vdd)*1e6
-let inverter_n = abs(@M14[id])*1e6
-let inverter_p = abs(@M15[id])*1e6
 let vout = v(out)
 let vc = v(xdut.c)
 let vd = v(xdut.d)
 echo "idd_farlow_ua = $&idd"
-echo "inv_n_farlow_ua = $&inverter_n"
-echo "inv_p_farlow_ua = $&inverter_p"
 echo "out_farlow_v = $&vout"
 echo "c_farlow_v = $&vc"
 echo "d_farlow_v = $&vd"
@@ -71,14 +59,10 @@ echo "d_farlow_v = $&vd"
 alter vin dc = $&vfarhigh
 op
 let idd = -i(vdd)*1e6
-let inverter_n = abs(@M14[id])*1e6
-let inverter_p = abs(@M15[id])*1e6
 let vout = v(out)
 let vc = v(xdut.c)
 let vd = v(xdut.d)
 echo "idd_farhigh_ua = $&idd"
-echo "inv_n_farhigh_ua = $&inverter_n"
-echo "inv_p_farhigh_ua = $&inverter_p"
 echo "out_farhigh_v = $&vout"
 echo "c_farhigh_v = $&vc"
 echo "d_farhigh_v = $&vd"

@@ -50,8 +50,7 @@ The runs of `chrel.first` add the design's [wiring] table (fF per internal net) 
 in the bench deck, never in the block netlist. `--no-wiring` leaves it out, and so does a run on an extracted netlist
 (`--netlist`), which carries its own.
 
-The measurements of the first block, before and after extraction, are in doc/notes/first_block.md. The first
-block misses the delay and offset rows. doc/notes/decision_circuits.md holds the figures of trig_next, which meets
-the binding rows at the five corners on its schematic with the wiring allowance but not yet the delay under
-mismatch or the corner crossings, and the search that led to it. The design review table is in
-doc/design_review.rst.
+doc/notes/trig.md holds the floorplan of the trig block, its wiring against the allowance and its figures after
+extraction. It misses the delay row after extraction. doc/notes/decision_circuits.md holds the schematic-level
+sizing of the circuit and the search that led to it, and doc/notes/first_block.md the figures of the first block,
+which the trig block replaced. The design review table is in doc/design_review.rst.
