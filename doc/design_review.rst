@@ -408,3 +408,23 @@ the first block, so its floorplan must be denser than the first block's to meet 
 
 The review left the sizing with four high findings against its binding and own rows. trig_next closes N1 to N3 on
 the schematic with the wiring allowance and leaves N4 to N6 open with the figures above.
+
+The drawn block
+~~~~~~~~~~~~~~~
+
+The block was then drawn as trig, with the matched devices split into even finger counts, the cross-coupled pair
+doubled, Ih lowered to 1.0 uA and the centring sink M29 made 19 % stronger (doc/notes/trig.md). Our own runs of its
+R and C extraction, with ``python -m chrel.first MEASURE --netlist build/signoff/trig/netlists/trig.spice``, move
+the findings as follows.
+
+- N1 and N2: over the 40 tt samples the offset reads 10.70 mV and the hysteresis 3.38 to 5.64 mV on mean -/+ 3
+  sigma. Both rows stay open until the ramp bench runs in signoff.
+- N3: the delay row itself now fails after extraction, at 6.09 to 7.68 ns over the five corners. The extracted
+  wiring is far above the old allowance, 20.3 fF against 9 fF on C and 13.1 fF against 8.5 fF on E, and the
+  schematic runs 1.09 and 0.55 ns faster at ss without the wiring of each. Open in trig:spec:delay_od20.
+- N4: 36 and 37 of the 40 tt samples are over 6 ns on the 1 and 2 pe pulses, at most 9.41 ns, with no
+  missing edge. Open in trig:spec:delay_od20.
+- N12: the supply reads 34.49 to 39.90 uA at the five corners and up to 42.23 uA with VIN 100 mV below VTH.
+- The area concern of the closing paragraph: the block is drawn at 1362.06 um2.
+
+N5 to N11 were not run again on the drawn block.
