@@ -69,8 +69,9 @@ def check(design):
         if len(sizes) > 1:
             raise LayoutError(f"{', '.join(group)} must share one finger size to be drawn together")
     for name in EVEN:
-        if design.devices[name].nf % 2:
-            raise LayoutError(f"{name}: a common-centroid group needs an even finger count, not {design.devices[name].nf}")
+        nf = design.devices[name].nf
+        if nf % 2:
+            raise LayoutError(f"{name}: a common-centroid group needs an even finger count, not {nf}")
 
 
 class Block:
