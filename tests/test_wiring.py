@@ -100,21 +100,17 @@ def test_worst_net(capsys, folder, allowances, worst):
 
 # SIGN-OFF FIGURE
 
-@pytest.mark.parametrize("figure", [13.0012, 12.9988])
-def test_report_within_agreement(capsys, tmp_path, folder, figure):
-    report = _report(tmp_path, {"trig.wiring_fF": figure})
-    code, out, _ = _run(capsys, folder(), CASES / "wiring_base.spice", "--report", report)
-    assert code == 0
-    assert f"signoff_wiring_ff = {figure:.3f}" in out.splitlines()
-
-
-@pytest.mark.parametrize("figure", [13.0014, 12.9986])
-def test_report_off_fails(capsys, tmp_path, folder, figure):
+@pytest.mark.parametrize("figure, agrees", [(13.0012, True), (12.9988, True), (13.0014, False), (12.9986, False)])
+def test_report_total_agreement(capsys, tmp_path, folder, figure, agrees):
     report = _report(tmp_path, {"trig.wiring_fF": figure})
     code, out, err = _run(capsys, folder(), CASES / "wiring_base.spice", "--report", report)
-    assert code == 2
-    assert "more than 0.01%" in err
-    assert out == ""
+    if agrees:
+        assert code == 0
+        assert f"signoff_wiring_ff = {figure:.3f}" in out.splitlines()
+    else:
+        assert code == 2
+        assert "more than 0.01%" in err
+        assert out == ""
 
 
 def test_report_without_figure_fails(capsys, tmp_path, folder):
