@@ -207,11 +207,11 @@ class Block:
             ends[row].append(name)
         result = []
         for index in range(rows):
-            units = [self._unit(name, 2) for name in lines[index]]
+            units = [self._piece(name, 2) for name in lines[index]]
             if ends[index]:
-                units.insert(0, self._unit(ends[index][0], 1))
+                units.insert(0, self._piece(ends[index][0], 1))
             if len(ends[index]) > 1:
-                units.append(self._unit(ends[index][1], 1))
+                units.append(self._piece(ends[index][1], 1))
             names = tuple(dict.fromkeys(unit[0] for unit in units))
             dummies = any(self._size(name)[2] > 1 for name in names)
             result.append([(names, [chain(width, units, source)], dummies)] if units else [])
@@ -219,10 +219,6 @@ class Block:
             shortest = min(range(rows), key=lambda row: sum(len(self._fingers(part)) for part in result[row]))
             result[shortest].append(self._single(name))
         return [row for row in result if row]
-
-    def _unit(self, name, count):
-        drain, gate = self.terminals[name][:2]
-        return (name, count, drain, gate, self._size(name)[1])
 
     @staticmethod
     def _fingers(part):
