@@ -10,6 +10,10 @@ hysteresis (3.71 to 5.41 mV at the five corners, 3.38 mV at mean - 3 sigma) and 
 It misses the delay row at every corner, with 6.09 to 7.68 ns against 6 ns. The signoff benches of these rows are
 not built yet, so every row stays on signoff/pending.
 
+The figures of this note ran on the design file and layout of commit 319ae3a, which later commits keep (the GDS
+drawn from them is the same shape for shape). Those of the sizing drawn first ran on commit db0bfcb, and each
+attempt names its change against it.
+
 The circuit and its schematic-level sizing (trig_next) are described in doc/notes/decision_circuits.md. The first
 block, which this one replaces, is kept as history in doc/notes/first_block.md.
 
