@@ -95,7 +95,10 @@ The allowance was set from the extraction of the sizing drawn first (Ih 2.125 uA
 0.3 fF at most.
 
 Each figure sums every capacitor of the extracted netlist that touches the net, so a coupling capacitor counts on both
-of its nets.
+of its nets. As a second method, an ngspice AC run at 1 MHz drove one net of the capacitance-only extraction of this
+layout with every other net held at ground and the devices left out. It read 20.25, 13.13, 11.91, 10.91 and 23.48 fF
+on C, E, D, F and A, the figures of `chrel wiring` on the same netlist to 0.01 fF. The deck came from a scratch
+script that is not kept.
 
 ### The schematic with the corrected allowance
 
