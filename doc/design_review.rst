@@ -273,7 +273,8 @@ enough for the wiring cost offset, so H1 to H5 stay open against it.
 Review of the ct3 decision circuit with a cross-coupled pair
 ------------------------------------------------------------
 
-The next circuit, topology ct3 in designs/trig_next.toml, keeps hc-final's preamplifier and gain stage and takes
+The next circuit, topology ct3 in designs/trig_next.toml (which left main when the block was drawn, so the runs
+below are those of commit 07a2e88), keeps hc-final's preamplifier and gain stage and takes
 its hysteresis from a cross-coupled PMOS pair between C and E (M12 and M13 on the tail H from M6). It went through
 a design review before the final sizing. The reviewer got the requirements and the proposed sizing (the g2 attempt
 of doc/notes/decision_circuits.md, with the wiring allowance of the design file) and worked cases at the worst

@@ -18,7 +18,8 @@ Build the trig block from its design file and run the sign-off on it:
 
     make signoff
 
-Run the tests, the build and the sign-off, and print the open items:
+Run the tests, the build and the sign-off, hold the extracted wiring to the design's allowance, and print the open
+items:
 
     make check
 
