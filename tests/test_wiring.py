@@ -52,20 +52,15 @@ def _run(capsys, *args):
 
 # SUMS
 
-def test_coupling_capacitor_counts_for_both_nets(folder):
-    found = wiring.measure(design.load(folder() / "design.toml"), CASES / "wiring_base.spice")
-    loads = {net.name: net.extracted for net in found.nets}
-    assert loads["S"] == pytest.approx(8.0)
-    assert loads["A"] == pytest.approx(8.0)
-    assert found.total == pytest.approx(13.0)
-
-
-def test_suffixed_and_plain_names_share_a_net(folder):
-    found = wiring.measure(design.load(folder() / "design.toml"), CASES / "wiring_names.spice")
-    loads = {net.name: net.extracted for net in found.nets}
-    assert loads["C"] == pytest.approx(8.0)
-    assert loads["D"] == pytest.approx(1.0)
-    assert found.total == pytest.approx(20.0)
+@pytest.mark.parametrize("case, loads, total", [
+    ("wiring_base.spice", {"S": 8.0, "A": 8.0}, 13.0),  # a coupling capacitor counts for both nets
+    ("wiring_names.spice", {"C": 8.0, "D": 1.0}, 20.0),  # suffixed and plain names share a net
+])
+def test_net_sums(folder, case, loads, total):
+    found = wiring.measure(design.load(folder() / "design.toml"), CASES / case)
+    measured = {net.name: net.extracted for net in found.nets}
+    assert {net: measured[net] for net in loads} == pytest.approx(loads)
+    assert found.total == pytest.approx(total)
 
 
 def test_table_follows_wired_order(capsys, folder):
