@@ -11,6 +11,7 @@ from pathlib import Path
 
 from chrel import design as design_file
 from chrel import netlist
+from chrel import shaper as shaper_file
 from chrel import spec as spec_file
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches" / "first"
@@ -21,11 +22,7 @@ MAX_JOBS = 3
 # moves a multi-finger device by up to 0.1 V and makes some sizes fail to load.
 SPICE_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
 
-# FAST SHAPER AND SIPM PULSE
-RS, CS, RF, CF = 1.5e3, 10e-12, 75e3, 200e-15
-TAU_RISE, TAU_FALL = 1e-9, 50e-9
-SHAPER_GAIN = 1e6  # open-loop gain of the ideal amplifier
-SHAPER_POLE = 1e6  # its open-loop pole, Hz, behind 1 kOhm
+# SIPM PULSE TIMING
 T_PULSE = 10e-9
 T_AFTER = 110e-9
 
@@ -65,34 +62,6 @@ class Run:
 
     def __post_init__(self):
         self.log = self.folder / "ngspice.log"
-
-
-# SHAPER
-def _response(t, rate):
-    # output of -(Cs/Cf) s tau/(1 + s tau)^2 for the input -exp(-rate t)
-    tau = RS * CS
-    pole = 1 / tau
-    a = -rate / (pole - rate) ** 2
-    c = pole / (pole - rate)
-    return (CS / CF) / tau * (a * math.exp(-rate * t) - a * math.exp(-pole * t) + c * t * math.exp(-pole * t))
-
-
-def pulse(t):
-    """Shaper output for a unit SiPM pulse, which is -(exp(-t/fall) - exp(-t/rise))."""
-    if t <= 0:
-        return 0.0
-    return _response(t, 1 / TAU_FALL) - _response(t, 1 / TAU_RISE)
-
-
-def pulse_peak(step=10e-12, span=200e-9):
-    return max(pulse(index * step) for index in range(int(span / step)))
-
-
-def check_shaper():
-    tau_in, tau_out = RS * CS, RF * CF
-    if abs(tau_in - tau_out) > 1e-3 * tau_in:
-        raise RunError(f"shaper: Rs Cs = {tau_in:.4g} s but Rf Cf = {tau_out:.4g} s")
-    return tau_in
 
 
 # NGSPICE RUNS
@@ -367,6 +336,7 @@ class Context:
     pulses: tuple = (1, 2)
     netlist: Path | None = None
     wiring: dict = field(default_factory=dict)  # net: fF, added in every deck
+    shaper: shaper_file.Shaper | None = None  # checked, needed by the delay measure
 
     @property
     def label(self):
@@ -413,15 +383,19 @@ def _sample_name(run, name):
 
 
 def measure_delay(context):
+    shaper = context.shaper
+    if shaper is None:
+        raise RunError("the delay measure needs the shaper of the specification")
     bench = context.spec.bench
     pe = bench["pe_mv"] * 1e-3
-    amplitude = pe / pulse_peak()
+    amplitude = shaper.amplitude(pe)
     figures, failures = {}, []
     for count in context.pulses:
         vth = bench["baseline_v"] + count * pe - OVERDRIVE
         params = context.common() | {
-            "vth": vth, "amp": count * amplitude, "tpulse": T_PULSE, "trise": TAU_RISE, "tfall": TAU_FALL,
-            "rs": RS, "cs": CS, "rf": RF, "cf": CF, "gain": SHAPER_GAIN, "cpole": 1 / (2 * math.pi * 1e3 * SHAPER_POLE),
+            "vth": vth, "amp": count * amplitude, "tpulse": T_PULSE, "trise": shaper.rise, "tfall": shaper.fall,
+            "rs": shaper.rs, "cs": shaper.cs, "rf": shaper.rf, "cf": shaper.cf,
+            "gain": shaper_file.AMPLIFIER_GAIN, "cpole": shaper_file.POLE_CAPACITOR,
             "tstep": 10e-12, "tstop": T_PULSE + T_AFTER, "tmax": 20e-12,
         }
         runs = context.runs("delay", params, f"{count}pe")
@@ -618,7 +592,7 @@ def main(argv=None):
             raise RunError("--samples must be 0 or more")
         if not 1 <= args.jobs <= MAX_JOBS:
             raise RunError(f"--jobs must lie between 1 and {MAX_JOBS}")
-        check_shaper()
+        shaper = shaper_file.checked(args.spec)
         spec = spec_file.load(args.spec)
         corner = spec.corner(args.corner)
         design = design_file.load(args.design)
@@ -630,7 +604,7 @@ def main(argv=None):
             corner["temp"] if args.temp is None else args.temp,
             args.samples, Path(args.build), args.jobs, pulses,
             Path(args.netlist) if args.netlist else None,
-            wiring,
+            wiring, shaper,
         )
         if context.netlist is not None:
             given_netlist(design, context.netlist)
@@ -639,7 +613,7 @@ def main(argv=None):
                       "carries its own", file=sys.stderr)
             context.wiring = {}
         figures, failures = MEASURES[args.measure](context)
-    except (RunError, spec_file.SpecError, design_file.DesignError, ValueError) as error:
+    except (RunError, shaper_file.ShaperError, spec_file.SpecError, design_file.DesignError, ValueError) as error:
         print(f"chrel first: {error}", file=sys.stderr)
         return 2
     for name, value in figures.items():

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from chrel import fields
 
-TOP_KEYS = ("name", "kit", "vdd", "bench", "corner", "spec")
+TOP_KEYS = ("name", "kit", "vdd", "bench", "shaper", "corner", "spec")
 BENCH_KEYS = (
     "baseline_v", "pe_mv", "threshold_min_mv", "threshold_max_mv", "threshold_print_mv",
     "load_ff", "ibias_ua", "vth_source_kohm", "ramp_mv_per_us", "ramp_span_mv", "ramp_threshold_mv",

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import stat
 from pathlib import Path
@@ -7,16 +8,19 @@ import pytest
 
 from chrel import design as design_file
 from chrel import first
+from chrel import shaper as shaper_file
 from chrel import spec as spec_file
 
 ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "specs" / "trigger.toml"
 
 
 @pytest.fixture
 def context(tmp_path):
     design = design_file.load(ROOT / "designs" / "trig.toml")
-    spec = spec_file.load(ROOT / "specs" / "trigger.toml")
-    return first.Context(design, spec, "tt", "tt", 1.2, 27.0, 0, tmp_path / "build", 1)
+    spec = spec_file.load(SPEC)
+    shaper = shaper_file.checked(SPEC)
+    return first.Context(design, spec, "tt", "tt", 1.2, 27.0, 0, tmp_path / "build", 1, shaper=shaper)
 
 
 def write_table(path, names, rows):
@@ -50,22 +54,41 @@ def edge_rows(t_vin, t_out, vth, vdd=1.2, t_end=40e-9, vin_peak=None, points=400
 
 
 # SHAPER
-def test_pulse_starts_at_zero_and_peaks_positive():
-    assert first.pulse(0.0) == 0.0
-    assert first.pulse(-1e-9) == 0.0
-    assert first.pulse_peak() > 0
+def test_delay_takes_the_shaper_of_the_context(monkeypatch, context):
+    context.shaper = dataclasses.replace(context.shaper, rise=2e-9, fall=40e-9)
+    params = {}
+
+    def writer(run):
+        params[run.folder.name] = run.params
+
+    fake_simulate(monkeypatch, writer)
+    first.measure_delay(context)
+    amplitude = context.shaper.amplitude(0.040)
+    assert amplitude != pytest.approx(shaper_file.checked(SPEC).amplitude(0.040), rel=1e-3)
+    for count in (1, 2):
+        taken = params[f"{count}pe"]
+        assert taken["amp"] == pytest.approx(count * amplitude)
+        assert (taken["trise"], taken["tfall"]) == (2e-9, 40e-9)
+        assert (taken["rs"], taken["cs"], taken["rf"], taken["cf"]) == pytest.approx((1.5e3, 10e-12, 75e3, 200e-15))
+        assert taken["cpole"] == pytest.approx(1 / (2 * math.pi * 1e3 * 1e6))
 
 
-def test_shaper_time_constants_must_agree(monkeypatch):
-    assert first.check_shaper() == pytest.approx(15e-9)
-    monkeypatch.setattr(first, "RF", 75e3 * 1.0011)
-    with pytest.raises(first.RunError, match="Rf Cf"):
-        first.check_shaper()
+def test_delay_without_a_shaper_fails(context):
+    context.shaper = None
+    with pytest.raises(first.RunError, match="needs the shaper"):
+        first.measure_delay(context)
 
 
-def test_shaper_just_inside_tolerance(monkeypatch):
-    monkeypatch.setattr(first, "RF", 75e3 * 1.0009)
-    first.check_shaper()
+def test_main_stops_on_a_shaper_past_its_tolerance(tmp_path, capsys):
+    spec = tmp_path / "trigger.toml"
+    text = SPEC.read_text()
+    assert "cf_ff = 200.0\n" in text
+    spec.write_text(text.replace("cf_ff = 200.0\n", "cf_ff = 210.0\n"))
+    design = str(ROOT / "designs" / "trig.toml")
+    code = first.main(["delay", "--corner", "tt", "--spec", str(spec), "--design", design, "--build", str(tmp_path / "b")])
+    assert code == 2
+    assert "Rf Cf is 15.75 ns" in capsys.readouterr().err
+    assert not (tmp_path / "b").exists()
 
 
 # LOG AND DATA PARSING

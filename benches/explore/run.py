@@ -9,11 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from chrel import design as design_file
 from chrel import first
+from chrel import shaper as shaper_file
 from chrel import spec as spec_file
 import circuits
 
+SPEC = ROOT / "specs" / "trigger.toml"
 MEASURES = ("delay", "ramp", "supply", "window")
-ERRORS = (first.RunError, design_file.DesignError, spec_file.SpecError, KeyError, ValueError)
+ERRORS = (first.RunError, design_file.DesignError, spec_file.SpecError, shaper_file.ShaperError, KeyError, ValueError)
 
 
 # BLOCKS
@@ -88,14 +90,14 @@ def base(args):
 
 
 # RUNS AND FIGURES
-def context(design, spec, corner_name, args, root, wiring, netlist=None):
+def context(design, spec, corner_name, args, root, wiring, netlist=None, shaper=None):
     corner = spec.corner(corner_name)
     return first.Context(
         design, spec, corner_name, corner["process"],
         corner["vdd"] if args.vdd is None else args.vdd,
         corner["temp"] if args.temp is None else args.temp,
         args.samples, root, first.MAX_JOBS, tuple(int(item) for item in args.pulses.split(",")),
-        netlist, wiring,
+        netlist, wiring, shaper,
     )
 
 
@@ -128,7 +130,8 @@ def main(argv=None):
         unknown = [name for name in args.measures.split(",") if name not in MEASURES]
         if unknown:
             raise first.RunError(f"unknown measure {unknown[0]}")
-        spec = spec_file.load(ROOT / "specs" / "trigger.toml")
+        spec = spec_file.load(SPEC)
+        shaper = shaper_file.checked(SPEC)
         corners = args.corners.split(",")
         for name in corners:
             spec.corner(name)
@@ -141,7 +144,7 @@ def main(argv=None):
     print(f"gate_area_um2 = {circuits.gate_area(table):.1f}")
     status = 0
     for corner_name in corners:
-        run_context = context(design, spec, corner_name, args, root, wiring)
+        run_context = context(design, spec, corner_name, args, root, wiring, shaper=shaper)
         for measure in args.measures.split(","):
             figures, failures = first.MEASURES[measure](run_context)
             status |= report(corner_name, measure, figures, failures, args.samples)

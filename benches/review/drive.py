@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(EXPLORE))
 
 from chrel import first  # noqa: E402
+from chrel import shaper as shaper_file  # noqa: E402
 from chrel import spec as spec_file  # noqa: E402
 import circuits  # noqa: E402
 import run as explore_run  # noqa: E402
@@ -140,7 +141,8 @@ def main(argv=None):
         design, table, wiring, folder = explore_run.base(args)
         shifts = parse_pairs(args.shift, "--shift")
         text = shifted_block(table, shifts, design.name) if shifts else circuits.subckt(design.name, table)
-        spec = spec_file.load(ROOT / "specs" / "trigger.toml")
+        spec = spec_file.load(explore_run.SPEC)
+        shaper = shaper_file.checked(explore_run.SPEC)
         corners = args.corners.split(",")
         for name in corners:
             spec.corner(name)
@@ -158,7 +160,7 @@ def main(argv=None):
         first.BENCHES = HERE
     status = 0
     for corner_name in corners:
-        context = explore_run.context(design, spec, corner_name, args, root, wiring, block)
+        context = explore_run.context(design, spec, corner_name, args, root, wiring, block, shaper)
         if args.measure in FIRST_MEASURES:
             figures, failures = first.MEASURES[args.measure](context)
         else:
