@@ -6,7 +6,7 @@ INSTALLED := build/install.stamp
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install netlist layout signoff wiring test check clean
+.PHONY: all install netlist layout benches signoff wiring test check clean
 
 all: signoff
 
@@ -25,8 +25,11 @@ netlist: $(INSTALLED)
 layout: netlist $(INSTALLED)
 	$(CHREL) layout $(OUT)
 
-# The sign-off build line calls chrel as well.
-signoff: layout $(INSTALLED)
+benches: $(INSTALLED)
+	$(CHREL) benches $(OUT)
+
+# The fault build lines call chrel as well.
+signoff: layout benches $(INSTALLED)
 	signoff run signoff/$(DESIGN).toml
 
 # Extracted wiring against the design's allowance, with the total cross-checked against the report.

@@ -5,8 +5,10 @@ import shutil
 import sys
 from pathlib import Path
 
+from chrel import benches, netlist, wiring
 from chrel import design as design_file
-from chrel import netlist, wiring
+from chrel import shaper as shaper_file
+from chrel import spec as spec_file
 
 
 def _netlist(args):
@@ -42,6 +44,11 @@ def _wiring(args):
     return 1 if found.over else 0
 
 
+def _benches(args):
+    for path in benches.build(args.folder, args.spec):
+        print(f"bench {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="chrel")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -61,10 +68,15 @@ def main(argv=None):
     command.add_argument("--report", help="report.json of the sign-off run, to cross-check the total")
     command.set_defaults(run=_wiring)
 
+    command = commands.add_parser("benches", help="check the shaper and write the bench decks into FOLDER/benches")
+    command.add_argument("folder")
+    command.add_argument("--spec", default="specs/trigger.toml")
+    command.set_defaults(run=_benches)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except design_file.DesignError as error:
+    except (design_file.DesignError, benches.BenchError, shaper_file.ShaperError, spec_file.SpecError) as error:
         print(f"chrel: {error}", file=sys.stderr)
         return 2
 
