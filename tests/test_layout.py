@@ -696,3 +696,18 @@ def test_odd_cross_coupled_pair_fails(trig):
 def test_chain_of_unlike_fingers_fails(trig, changes):
     with pytest.raises(LayoutError, match="a chain takes single fingers of one width"):
         floorplan.best(resized(trig, **changes))
+
+
+# ONE ISLAND, ONE SIZE
+@pytest.mark.parametrize("changes, names", [
+    ({"M13": {"w": 0.5}}, "M12, M13"),
+    ({"M12": {"w": 0.5}}, "M12, M13"),
+    ({"M2": {"w": 5.0}}, "M1, M2"),
+    ({"M1": {"l": 0.6}}, "M1, M2"),
+    ({"M2": {"nf": 4}}, "M1, M2"),
+    ({"M10": {"w": 1.0}}, "M11, M10"),
+    ({"M9": {"w": 1.2}}, "M3, M8, M4, M9"),
+])
+def test_devices_of_one_island_must_share_their_size(trig, changes, names):
+    with pytest.raises(floorplan.LayoutError, match=f"{names}: one island takes one"):
+        floorplan.Block(resized(trig, **changes))

@@ -94,6 +94,17 @@ class Block:
         device = self.design.devices[name]
         return tech.nm(device.w), tech.nm(device.l), device.nf
 
+    def _shared_size(self, names, whole=False):
+        """Devices drawn on one island share a finger width; a pair shares its length and count too."""
+        sizes = {name: self._size(name) for name in names}
+        kinds = {size if whole else size[0] for size in sizes.values()}
+        if len(kinds) > 1:
+            what = "finger width, length and count" if whole else "finger width"
+            found = ", ".join(f"{name} {width / 1000:g}/{length / 1000:g} nf {nf}"
+                              for name, (width, length, nf) in sizes.items())
+            raise LayoutError(f"{', '.join(names)}: one island takes one {what}, not {found}")
+        return sizes[names[0]]
+
     def _model(self, name):
         model = self.design.devices[name].model
         return MODELS[model]["channel"], model.endswith("_lvt")
@@ -146,7 +157,7 @@ class Block:
 
     def _couple(self, first, second):
         """A matched pair on one island, with its drains and gates from the topology."""
-        width, length, nf = self._size(first)
+        width, length, nf = self._shared_size((first, second), whole=True)
         source = self.terminals[first][2]
         a = (first, *self.terminals[first][:2])
         b = (second, *self.terminals[second][:2])
@@ -154,7 +165,7 @@ class Block:
 
     def _cross(self, first, second):
         """A matched pair over two rows, swapped between them."""
-        width, length, nf = self._size(first)
+        width, length, nf = self._shared_size((first, second), whole=True)
         source = self.terminals[first][2]
         a = (first, *self.terminals[first][:2])
         b = (second, *self.terminals[second][:2])
@@ -163,7 +174,7 @@ class Block:
 
     def _ratio(self, outer, inner):
         """inner in the middle of outer, units of two fingers each side."""
-        width = self._size(outer)[0]
+        width = self._shared_size((outer, inner))[0]
         source = self.terminals[outer][2]
         half = self._size(outer)[2] // 2
         pieces = [self._piece(outer, half), self._piece(inner, self._size(inner)[2]), self._piece(outer, half)]
@@ -172,7 +183,7 @@ class Block:
     def _loads(self):
         """Loads and mirrors over two rows, the second the first turned end for end."""
         names = ("M3", "M8", "M4", "M9")
-        width = self._size("M3")[0]
+        width = self._shared_size(names)[0]
         source = self.terminals["M3"][2]
         first = line(width, [self._piece(name, self._size(name)[2] // 2) for name in names], source)
         return [(names, first, True), (names, mirrored(first), True)]
