@@ -34,9 +34,9 @@ run
 let level = vbase + 1*pe - 0.02
 let tns = time*1e9
 setscale tns
-meas tran tin when v(vin)=$&level rise=1
-meas tran tout when v(out)=$&half rise=1
-let td = tout - tin
+meas tran tin1 when v(vin)=$&level rise=1
+meas tran tout1 when v(out)=$&half rise=1
+let td = tout1 - tin1
 echo "td_od20_ns = $&td"
 
 * 2 PE, 20 MV
@@ -47,9 +47,9 @@ run
 let level = vbase + 2*pe - 0.02
 let tns = time*1e9
 setscale tns
-meas tran tin when v(vin)=$&level rise=1
-meas tran tout when v(out)=$&half rise=1
-let td = tout - tin
+meas tran tin2 when v(vin)=$&level rise=1
+meas tran tout2 when v(out)=$&half rise=1
+let td = tout2 - tin2
 echo "td_od20_ns = $&td"
 
 * 1 PE, 30 MV
@@ -60,9 +60,9 @@ run
 let level = vbase + 1*pe - 0.03
 let tns = time*1e9
 setscale tns
-meas tran tin when v(vin)=$&level rise=1
-meas tran tout when v(out)=$&half rise=1
-let td = tout - tin
+meas tran tin3 when v(vin)=$&level rise=1
+meas tran tout3 when v(out)=$&half rise=1
+let td = tout3 - tin3
 echo "td_od30_ns = $&td"
 .endc
 .end

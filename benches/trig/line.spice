@@ -29,7 +29,9 @@ let before = last - 1
 let step = high[1,$&last] - high[0,$&before]
 let moves = step ne 0
 let flips = floor(mean(moves)*length(moves) + 0.5)
-echo "line_flips = $&flips"
+let right = high[0] eq 0
+set flips_1 = "$&flips"
+set right_1 = "$&right"
 
 alterparam away=0.01
 reset
@@ -40,6 +42,16 @@ let before = last - 1
 let step = high[1,$&last] - high[0,$&before]
 let moves = step ne 0
 let flips = floor(mean(moves)*length(moves) + 0.5)
-echo "line_flips = $&flips"
+let right = high[0] eq 1
+set flips_2 = "$&flips"
+set right_2 = "$&right"
+
+* The counts are printed only when OUT started low below VTH and high above it.
+if $right_1 eq 1 and $right_2 eq 1
+  echo "line_flips = $flips_1"
+  echo "line_flips = $flips_2"
+else
+  echo "line: OUT did not start low with VIN below VTH and high with VIN above it"
+end
 .endc
 .end

@@ -37,8 +37,10 @@ let rising = moves[0,$&top]
 let falling = moves[$&split,$&before]
 let flips_up = floor(mean(rising)*length(rising) + 0.5)
 let flips_down = floor(mean(falling)*length(falling) + 0.5)
-echo "range_flips = $&flips_up"
-echo "range_flips = $&flips_down"
+let right = high[0] eq 0 and high[$&top] eq 1 and high[$&last] eq 0
+set up_1 = "$&flips_up"
+set down_1 = "$&flips_down"
+set right_1 = "$&right"
 
 alterparam level=$&vth_high
 reset
@@ -55,7 +57,20 @@ let rising = moves[0,$&top]
 let falling = moves[$&split,$&before]
 let flips_up = floor(mean(rising)*length(rising) + 0.5)
 let flips_down = floor(mean(falling)*length(falling) + 0.5)
-echo "range_flips = $&flips_up"
-echo "range_flips = $&flips_down"
+let right = high[0] eq 0 and high[$&top] eq 1 and high[$&last] eq 0
+set up_2 = "$&flips_up"
+set down_2 = "$&flips_down"
+set right_2 = "$&right"
+
+* Each run makes a new plot, so the counts are carried in shell variables and printed only when OUT
+* was low at 0 V, high at VDD and low again at the end of both runs.
+if $right_1 eq 1 and $right_2 eq 1
+  echo "range_flips = $up_1"
+  echo "range_flips = $down_1"
+  echo "range_flips = $up_2"
+  echo "range_flips = $down_2"
+else
+  echo "range: OUT was not low at 0 V, high at VDD and low at the end in both runs"
+end
 .endc
 .end
