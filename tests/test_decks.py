@@ -1,0 +1,344 @@
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from chrel import benches, simulate
+from chrel import shaper as shaper_file
+from chrel import spec as spec_file
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "specs" / "trigger.toml"
+SIGNOFF = ROOT / "signoff" / "trig.toml"
+CASES = Path(__file__).resolve().parent / "cases"
+JOBS = 3
+
+RAMP_MV = 0.125  # one 250 ns step of the 0.5 mV/us ramp
+DC_MV = 0.1  # one step of the DC sweeps
+DELAY_NS = 0.05  # one 50 ps step of the pulse benches
+KICK_MV = 0.01
+RANGE_HALF = 20e-6  # the range bench sweeps VIN up for 20 us, then down
+DELAY = 3e-9  # of the delayed stand-ins
+TRIPS = {"up": 5.23e-3, "down": -3.17e-3}
+TRIP_FIGURES = ("trip_up_mv", "trip_down_mv", "offset_mv", "hyst_mv")
+
+# As the sign-off tool does, a bench's may_fail list holds for each of its runs.
+MAY_FAIL = {bench["name"]: bench.get("may_fail", []) for bench in tomllib.loads(SIGNOFF.read_text())["bench"]}
+
+
+def cases(conditions):
+    """Each case as the bench, the stand-in block (tests/cases/standin_NAME.spice) and its parameters."""
+    span, rate = conditions["span"], conditions["rate"]
+
+    def ramp(trip_mv, falling=False):
+        """When the ramp's VIN is trip_mv away from VTH, on its rising or falling half."""
+        if falling:
+            return 2 * span / rate + (span - trip_mv * 1e-3) / rate
+        return (span + trip_mv * 1e-3) / rate
+
+    return {
+        # RAMP
+        "ramp_hysteresis": ("ramp", "comparator", {"up": 5.2e-3, "down": -3.1e-3}),
+        "ramp_negative_hysteresis": ("ramp", "edges", {"t1": ramp(-2.0), "t2": ramp(4.0, True)}),
+        "ramp_swing_past_half": ("ramp", "edges", {"high": 0.51, "t1": ramp(3.0), "t2": ramp(-1.0, True)}),
+        "ramp_swing_short_of_half": ("ramp", "edges", {"high": 0.49, "t1": ramp(3.0), "t2": ramp(-1.0, True)}),
+        "ramp_chatter": ("ramp", "edges", {"t1": ramp(1.0), "t2": ramp(1.5), "t3": ramp(2.0), "t4": ramp(-1, True)}),
+        "ramp_rise_only": ("ramp", "edges", {"t1": ramp(3.0)}),
+        "ramp_no_toggle": ("ramp", "edges", {}),
+        "ramp_inverted": ("ramp", "edges", {"start": 1, "t1": ramp(3.0), "t2": ramp(-1.0, True)}),
+        # DELAY
+        "delay_line": ("delay", "delayed", {"delay": DELAY}),
+        "delay_never_rises": ("delay", "edges", {}),
+        "delay_high_from_start": ("delay", "edges", {"start": 1}),
+        "delay_rises_before_pulse": ("delay", "edges", {"t1": 5e-9}),
+        "delay_small_line": ("delay_small", "delayed", {"delay": DELAY}),
+        "delay_small_offset": ("delay_small", "delayed", {"delay": DELAY, "up": 7e-3, "down": 7e-3}),
+        # SUPPLY
+        "supply_high_draws_more": ("supply", "supply", {
+            "low_at_low": 0.115, "low_at_high": 0.115, "high_at_low": 1.085, "high_at_high": 1.085,
+            "idd_low_at_low": 10e-6, "idd_low_at_high": 12e-6, "idd_high_at_low": 20e-6, "idd_high_at_high": 15e-6,
+        }),
+        "supply_low_draws_more": ("supply", "supply", {
+            "idd_low_at_low": 30e-6, "idd_low_at_high": 25e-6, "idd_high_at_low": 5e-6, "idd_high_at_high": 8e-6,
+        }),
+        "supply_low_wrong_at_low": ("supply", "supply", {"low_at_low": 0.125, "idd_low_at_low": 10e-6}),
+        "supply_low_wrong_at_high": ("supply", "supply", {"low_at_high": 0.125, "idd_low_at_low": 10e-6}),
+        "supply_high_wrong_at_low": ("supply", "supply", {"high_at_low": 1.075, "idd_low_at_low": 10e-6}),
+        "supply_high_wrong_at_high": ("supply", "supply", {"high_at_high": 1.075, "idd_low_at_low": 10e-6}),
+        # KICKBACK
+        "kickback_push_larger": ("kickback", "kickback", {"push": 300e-9, "pull": 100e-9}),
+        "kickback_pull_larger": ("kickback", "kickback", {"push": 100e-9, "pull": 250e-9}),
+        # OUT settles 3.04 ns after the VIN crossing, so the push starts just after the window closes.
+        # The early pull comes at 3 to 5 ns, before the SiPM pulse.
+        "kickback_outside_window": ("kickback", "kickback", {
+            "push": 500e-9, "push_start": 3.1e-9, "pull": 50e-9, "early": -500e-9,
+        }),
+        "kickback_never_settles": ("kickback", "edges", {}),
+        # LINE
+        "line_steady": ("line", "comparator", {}),
+        "line_supply_toggles": ("line", "comparator", {"gain_above": 0.25, "gain_below": 0.25}),
+        "line_three_edges": ("line", "edges", {"follow": 1, "t1": 200e-9, "t2": 800e-9, "t3": 1200e-9}),
+        "line_inverted": ("line", "edges", {"start": 1}),
+        # OUT scales with VDD, so each dip comes before the first supply step.
+        "line_dip_past_half": ("line", "edges", {"follow": 1, "low": 0.49, "t1": 100e-9, "t2": 200e-9}),
+        "line_dip_short_of_half": ("line", "edges", {"follow": 1, "low": 0.51, "t1": 100e-9, "t2": 200e-9}),
+        # RANGE
+        "range_ideal": ("range", "comparator", {}),
+        "range_reversal": ("range", "reversal", {"bottom": 0.1}),
+        "range_edges_before_turn": ("range", "edges", {"t1": RANGE_HALF - 50e-9, "t2": RANGE_HALF + 50e-9}),
+        "range_edges_after_turn": ("range", "edges", {"t1": RANGE_HALF + 50e-9, "t2": RANGE_HALF + 100e-9}),
+        # TRIPS
+        "trips_above_larger": ("trips", "comparator", {**TRIPS, "gain_above": 0.1, "gain_below": 0.05}),
+        "trips_below_larger": ("trips", "comparator", {**TRIPS, "gain_above": 0.03, "gain_below": 0.08}),
+        "trips_no_trip": ("trips", "comparator", {"up": 0.15, "down": 0.15}),
+        # GARBLED BLOCK
+        **{f"garbled_{name}": (name, "garbled", {}) for name in benches.BENCHES},
+    }
+
+
+def standin(name, values, path):
+    """The stand-in with the given parameter defaults on its .subckt line set, written to path."""
+    lines = (CASES / f"standin_{name}.spice").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    end = start + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    header = "\n".join(lines[start:end])
+    for key, value in values.items():
+        header, count = re.subn(rf"(?<=\s){key}=\S+", f"{key}={value:.9g}", header)
+        assert count == 1, f"standin_{name}.spice has no parameter {key}"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines[:start] + [header] + lines[end:]) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Every case started at once, JOBS at a time; run(name) waits for one and gives (figures or error, log)."""
+    folder = tmp_path_factory.mktemp("decks")
+    spec = spec_file.load(SPEC)
+    benches.build(folder / "out", SPEC)
+    corner = spec.corner("tt")
+    table = cases(benches.parameters(spec, shaper_file.checked(SPEC)))
+
+    def run(name):
+        bench, block, values = table[name]
+        place = folder / "runs" / name
+        netlist = standin(block, values, place / "block" / "trig.spice")
+        deck = folder / "out" / "benches" / f"{bench}.spice"
+        try:
+            found = simulate.simulate(deck, netlist, corner, place, may_fail=MAY_FAIL[bench])
+        except simulate.SimulationError as error:
+            found = error
+        return found, place / "ngspice.log"
+
+    pool = ThreadPoolExecutor(max_workers=JOBS)
+    started = {name: pool.submit(run, name) for name in table}
+    yield lambda name: started[name].result()
+    pool.shutdown(cancel_futures=True)
+
+
+def figures(runs, name):
+    found, _ = runs(name)
+    assert not isinstance(found, Exception), f"{name}: {found}"
+    return found
+
+
+def failure(runs, name):
+    found, _ = runs(name)
+    assert isinstance(found, simulate.SimulationError), f"{name} printed {found}"
+    return str(found)
+
+
+# RAMP
+@pytest.mark.parametrize(
+    "name, up, down",
+    [
+        ("ramp_hysteresis", 5.2, -3.1),
+        ("ramp_negative_hysteresis", -2.0, 4.0),
+        ("ramp_swing_past_half", 3.0, -1.0),
+    ],
+)
+def test_ramp_trip_points(runs, name, up, down):
+    found = figures(runs, name)
+    assert found["ramp_rises"] == [1] and found["ramp_falls"] == [1]
+    assert found["trip_up_mv"] == [pytest.approx(up, abs=RAMP_MV)]
+    assert found["trip_down_mv"] == [pytest.approx(down, abs=RAMP_MV)]
+    assert found["offset_mv"] == [pytest.approx((up + down) / 2, abs=RAMP_MV)]
+    assert found["hyst_mv"] == [pytest.approx(up - down, abs=2 * RAMP_MV)]
+
+
+@pytest.mark.parametrize(
+    "name, rises, falls",
+    [
+        ("ramp_chatter", 2, 2),
+        ("ramp_rise_only", 1, 0),
+        ("ramp_no_toggle", 0, 0),
+        ("ramp_swing_short_of_half", 0, 0),
+    ],
+)
+def test_ramp_without_one_toggle_each_way_prints_no_trip_point(runs, name, rises, falls):
+    found = figures(runs, name)
+    assert found["ramp_rises"] == [rises] and found["ramp_falls"] == [falls]
+    assert not set(TRIP_FIGURES) & set(found)
+
+
+def test_ramp_inverted_out_prints_no_trip_point(runs):
+    found = figures(runs, "ramp_inverted")
+    assert found["ramp_rises"] == [1] and found["ramp_falls"] == [1]
+    assert not set(TRIP_FIGURES) & set(found)
+
+
+# DELAY
+def test_delay_of_the_line(runs):
+    found = figures(runs, "delay_line")
+    assert found["td_od20_ns"] == [pytest.approx(DELAY * 1e9, abs=DELAY_NS)] * 2
+    assert found["td_od30_ns"] == [pytest.approx(DELAY * 1e9, abs=DELAY_NS)]
+
+
+@pytest.mark.parametrize("name", ["delay_never_rises", "delay_high_from_start"])
+def test_delay_without_a_rising_out_fails(runs, name):
+    assert "meas tran tout" in failure(runs, name)
+
+
+def test_delay_of_out_rising_before_the_pulse_is_negative(runs):
+    found = figures(runs, "delay_rises_before_pulse")
+    assert len(found["td_od20_ns"]) == 2 and len(found["td_od30_ns"]) == 1
+    assert max(found["td_od20_ns"] + found["td_od30_ns"]) < 0
+
+
+def test_delay_small_of_the_line(runs):
+    found = figures(runs, "delay_small_line")
+    for name in ("td_od5_ns", "td_od10_ns", "td_4pe_od20_ns", "td_4pe_od50_ns"):
+        assert found[name] == [pytest.approx(DELAY * 1e9, abs=DELAY_NS)], name
+
+
+def test_delay_small_case_without_an_edge_fails_alone(runs):
+    # An offset of 7 mV keeps OUT low for 5 mV of overdrive, and makes the other cases later.
+    found = figures(runs, "delay_small_offset")
+    assert "td_od5_ns" not in found
+    for name in ("td_od10_ns", "td_4pe_od20_ns", "td_4pe_od50_ns"):
+        assert len(found[name]) == 1 and found[name][0] > DELAY * 1e9 + DELAY_NS, name
+
+    log = runs("delay_small_offset")[1]
+    with pytest.raises(simulate.SimulationError, match="td_od5_ns"):
+        simulate.check_log(log.read_text(), log)
+
+
+# SUPPLY
+@pytest.mark.parametrize(
+    "name, low, high",
+    [
+        ("supply_high_draws_more", 12.0, 20.0),
+        ("supply_low_draws_more", 30.0, 8.0),
+    ],
+)
+def test_supply_current_is_the_largest(runs, name, low, high):
+    found = figures(runs, name)
+    assert found["idd_low_ua"] == [pytest.approx(low)]
+    assert found["idd_high_ua"] == [pytest.approx(high)]
+    assert found["idd_ua"] == [pytest.approx(max(low, high))]
+
+
+def test_supply_out_levels_just_inside(runs):
+    found = figures(runs, "supply_high_draws_more")
+    assert found["out_low_v"] == [pytest.approx(0.115)] * 2
+    assert found["out_high_v"] == [pytest.approx(1.085)] * 2
+
+
+@pytest.mark.parametrize(
+    "name, figure, levels",
+    [
+        ("supply_low_wrong_at_low", "out_low_v", [0.125, 0]),
+        ("supply_low_wrong_at_high", "out_low_v", [0, 0.125]),
+        ("supply_high_wrong_at_low", "out_high_v", [1.075, 1.2]),
+        ("supply_high_wrong_at_high", "out_high_v", [1.2, 1.075]),
+    ],
+)
+def test_supply_out_in_the_wrong_state_prints_no_current(runs, name, figure, levels):
+    found = figures(runs, name)
+    assert found[figure] == [pytest.approx(level) for level in levels]
+    assert not {"idd_low_ua", "idd_high_ua", "idd_ua"} & set(found)
+
+
+# KICKBACK
+@pytest.mark.parametrize(
+    "name, kick",
+    [
+        ("kickback_push_larger", 3.0),
+        ("kickback_pull_larger", 2.5),
+        ("kickback_outside_window", 0.5),
+    ],
+)
+def test_kickback_is_the_larger_disturbance(runs, name, kick):
+    assert figures(runs, name)["kick_mv"] == [pytest.approx(kick, abs=KICK_MV)]
+
+
+def test_kickback_without_out_settling_fails(runs):
+    assert "meas tran tsettle" in failure(runs, "kickback_never_settles")
+
+
+# LINE
+@pytest.mark.parametrize(
+    "name, flips",
+    [
+        ("line_steady", [0, 0]),
+        ("line_supply_toggles", [2, 2]),
+        ("line_three_edges", [3, 3]),
+        # below VTH, OUT rests at 0.49 VDD, and the step to VDD + 60 mV lifts it past VDD/2 and back
+        ("line_dip_past_half", [4, 2]),
+    ],
+)
+def test_line_counts_out_edges(runs, name, flips):
+    assert figures(runs, name)["line_flips"] == flips
+
+
+# OUT must start low below VTH and high above it; at 0.51 VDD it starts high in the run below VTH.
+@pytest.mark.parametrize("name", ["line_inverted", "line_dip_short_of_half"])
+def test_line_with_out_in_the_wrong_state_prints_no_count(runs, name):
+    assert "line_flips" not in figures(runs, name)
+
+
+# RANGE
+@pytest.mark.parametrize(
+    "name, flips",
+    [
+        ("range_ideal", [1, 1, 1, 1]),
+        ("range_edges_before_turn", [1, 1, 1, 1]),
+    ],
+)
+def test_range_counts_out_edges_each_way(runs, name, flips):
+    assert figures(runs, name)["range_flips"] == flips
+
+
+# A phase reversal leaves OUT high at 0 V, and edges after the turn leave it low at VDD.
+@pytest.mark.parametrize("name", ["range_reversal", "range_edges_after_turn"])
+def test_range_with_out_in_the_wrong_state_prints_no_count(runs, name):
+    assert "range_flips" not in figures(runs, name)
+
+
+# TRIPS
+@pytest.mark.parametrize(
+    "name, shift",
+    [
+        ("trips_above_larger", 6.0),
+        ("trips_below_larger", 4.8),
+    ],
+)
+def test_trips_and_the_larger_line_shift(runs, name, shift):
+    found = figures(runs, name)
+    assert found["dc_trip_up_mv"] == [pytest.approx(5.23, abs=DC_MV)]
+    assert found["dc_trip_down_mv"] == [pytest.approx(-3.17, abs=DC_MV)]
+    assert found["line_shift_mv"] == [pytest.approx(shift, abs=2 * DC_MV)]
+
+
+def test_trips_without_a_trip_point_fails(runs):
+    assert "meas dc vup" in failure(runs, "trips_no_trip")
+
+
+# GARBLED BLOCK
+@pytest.mark.parametrize("name", benches.BENCHES)
+def test_garbled_block_fails(runs, name):
+    failure(runs, f"garbled_{name}")
