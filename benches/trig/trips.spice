@@ -21,9 +21,9 @@ Cload out 0 {cload}
 .csparam vdd_up={vdd + 0.06}
 .csparam vdd_down={vdd - 0.06}
 
-* Each sweep makes a new plot, so figures are carried in shell variables. On the schematic netlist
-* the falling sweep loses the high state at the rising trip point, so dc_trip_down_mv reads the rising
-* trip there (a listed miss of the trip-point cross-check). On the extracted netlist at tt it followed the latch.
+* Each sweep makes a new plot, so figures are carried in shell variables. The falling sweep can lose
+* the high state at the rising trip point and then reads the rising trip again; this was seen on the
+* schematic and on the extracted netlist, and is a listed miss of the trip-point cross-check.
 .control
 let back = -dc_step
 dc vin $&bottom $&top $&dc_step
