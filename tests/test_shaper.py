@@ -1,6 +1,7 @@
 import math
 import os
 import stat
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -220,3 +221,35 @@ def test_ac_run_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(shaper.ShaperError, match="not on PATH"):
         shaper.run_ac(shaper.checked(SPEC), tmp_path / "ac")
+
+
+# ONE PHOTOELECTRON AT THE SHAPER OUTPUT, FROM THE DELAY DECK'S OWN STIMULUS
+def test_delay_deck_pulse_peaks_at_one_photoelectron(tmp_path):
+    from chrel import benches
+
+    deck = benches.build(tmp_path, SPEC, names=("delay",))[0].read_text()
+    shaper_block = deck[deck.index(".subckt shaper"):deck.index(".ends shaper") + len(".ends shaper")]
+    keep = [line for line in deck.splitlines()
+            if line.startswith((".param", "Bsipm", "Xshaper", "Vbase"))]
+    baseline = spec_file.load(SPEC).bench["baseline_v"]
+    run = tmp_path / "pulse"
+    run.mkdir()
+    (run / "pulse.spice").write_text("\n".join([
+        "shaper pulse: peak of one photoelectron",
+        *keep,
+        shaper_block,
+        ".tran 10p 90n 0 50p",
+        ".control",
+        "run",
+        "meas tran top max v(vin)",
+        f"let peak = (top - {baseline})*1e3",
+        'echo "peak_mv = $&peak"',
+        ".endc",
+        ".end",
+    ]) + "\n")
+    result = subprocess.run(["ngspice", "-b", "pulse.spice"], cwd=run, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    printed = [line for line in result.stdout.splitlines() if line.startswith("peak_mv = ")]
+    assert result.returncode == 0 and len(printed) == 1, result.stdout[-2000:]
+    pe_mv = spec_file.load(SPEC).bench["pe_mv"]
+    assert float(printed[0].split("=")[1]) == pytest.approx(pe_mv, rel=0.01)
