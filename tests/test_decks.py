@@ -25,6 +25,7 @@ TRIPS = {"up": 5.23e-3, "down": -3.17e-3}
 TRIP_FIGURES = ("trip_up_mv", "trip_down_mv", "offset_mv", "hyst_mv")
 
 # As the sign-off tool does, a bench's may_fail list holds for each of its runs.
+# the trips deck is no sign-off bench, so it has no entry and nothing may fail in it
 MAY_FAIL = {bench["name"]: bench.get("may_fail", []) for bench in tomllib.loads(SIGNOFF.read_text())["bench"]}
 
 
@@ -129,7 +130,7 @@ def runs(tmp_path_factory):
         netlist = standin(block, values, place / "block" / "trig.spice")
         deck = folder / "out" / "benches" / f"{bench}.spice"
         try:
-            found = simulate.simulate(deck, netlist, corner, place, may_fail=MAY_FAIL[bench])
+            found = simulate.simulate(deck, netlist, corner, place, may_fail=MAY_FAIL.get(bench, ()))
         except simulate.SimulationError as error:
             found = error
         return found, place / "ngspice.log"
