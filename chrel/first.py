@@ -11,11 +11,12 @@ from pathlib import Path
 
 from chrel import design as design_file
 from chrel import netlist
+from chrel import simulate as bench_run
 from chrel import shaper as shaper_file
 from chrel import spec as spec_file
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches" / "first"
-LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+LIBRARY = bench_run.LIBRARY
 MAX_JOBS = 3
 
 # Without the HSPICE behaviour ngspice picks a model bin by total width but evaluates it per finger, which
@@ -35,8 +36,6 @@ RAMP_MAX_STEP = 100e-9
 NO_HYSTERESIS_MV = 0.5
 TAIL_DROP = 0.90  # printed edge where the tail current is down to this share of its value at the lower edge
 
-# log lines that void a run
-FAILURE = re.compile(r"error|fatal|abort|too small|singular|not available|no such|failed|not converge", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 PRINTED = re.compile(r"^@m\.xdut\.x(\w+)\.m\S+\[(\w+)\]\s*=\s*(\S+)\s*$")
 DEVICE_VECTOR = re.compile(r"@(M\w+)\[(\w+)\]")
@@ -66,13 +65,10 @@ class Run:
 
 # NGSPICE RUNS
 def library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RunError("PDK_ROOT is not set")
-    path = Path(root) / LIBRARY
-    if not path.is_file():
-        raise RunError(f"{path}: no such kit library")
-    return path
+    try:
+        return bench_run.library()
+    except bench_run.SimulationError as error:
+        raise RunError(str(error)) from None
 
 
 def _value(value):
@@ -131,9 +127,10 @@ def deck_text(design, run):
 
 
 def check_log(text, log):
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise RunError(f"{log}: ngspice reported: {line.strip()}")
+    try:
+        bench_run.check_log(text, log)
+    except bench_run.SimulationError as error:
+        raise RunError(str(error)) from None
 
 
 def given_netlist(design, path):
