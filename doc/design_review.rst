@@ -40,8 +40,10 @@ First review of the plan
        fault, which voided the run instead of catching the fault.
      - high
      - The ramp runs at 0.5 mV/us over VTH +/- 100 mV.
-     - The 0.5 mV/us ramp of the first-block notes. The trip-point cross-check against a 0.1 mV/us ramp and DC
-       sweeps, and the half_width_input fault, come with the benches.
+     - The ramp bench of signoff/trig.toml. tests/test_trips.py holds its trip points against a 0.1 mV/us ramp
+       and DC sweeps at tt on the schematic: the slow ramp and the rising sweep agree within 0.25 mV, and the
+       falling sweep is a listed miss, because it loses the high state. The half_width_input fault is caught by
+       the offset row (doc/notes/benches.md).
    * - R4
      - The weak-inversion law 2 n UT ln(alpha) does not hold for a pair at gm/ID of 11 to 13 /V. At alpha 1.09
        four corners read above 12 mV, and at fs the pair's output conductance cancelled the positive feedback.
@@ -62,7 +64,8 @@ First review of the plan
        binding delay figure.
      - medium
      - 1 pe overdrives are 10, 20 and 30 mV. The stretch and 4 pe cases have their own deck.
-     - The delay and delay_small benches.
+     - The delay and delay_small benches. td_od10_ns sits in delay_small, allowed to fail, and not in delay:
+       a mismatch sample whose rising trip lies above 10 mV has no edge there, so it can fail on a good design.
    * - R7
      - The further sizings have configurations of their own names, and a locked list with rows for trig alone
        would refuse their pending rows.
@@ -86,7 +89,8 @@ First review of the plan
        3.7 mV (1 pe) and 14 mV (4 pe) before the output toggled.
      - medium
      - Every bench feeds VTH through 10 kOhm.
-     - The first-block delay runs feed VTH through 10 kOhm. The kickback bench comes with the benches.
+     - Every bench feeds VTH through 10 kOhm. The kickback bench reads 1.34 to 1.90 mV at the five corners
+       (doc/notes/benches.md).
 
 Second review of the plan
 -------------------------
@@ -112,8 +116,8 @@ come with the benches that measure them, and until then the rule stands in the d
      - high
      - An own row holds ramp.hyst_mv to 3 to 12 mV on mean +/- 3 sigma of the 40 samples, and the sizer's
        hysteresis model carries the latch spread.
-     - The 40-sample ramp of the first-block notes shows the miss. The own row hysteresis_mismatch comes with the
-       ramp bench and is named in the open row trig:spec:hysteresis.
+     - The own row hysteresis_mismatch of signoff/trig.toml, on the extracted netlist of the trig block: 3.32 mV
+       at mean - 3 sigma, met (doc/notes/benches.md).
    * - R12
      - Delay is judged without mismatch. A channel whose offset and half hysteresis approach the 20 mV overdrive
        trips late or not at all. On the first block 5 of the 40 tt samples never toggled and the other 34 all
@@ -121,8 +125,8 @@ come with the benches that measure them, and until then the rule stands in the d
      - high
      - An own row runs the delay bench on the 40 samples at tt, holds 6 ns on each and fails a missing edge. The
        sizer's delay model includes the offset spread.
-     - The 40-sample delay run of the first-block notes shows the miss. The own row delay_od20_mismatch comes with
-       the delay bench and is named in the open row trig:spec:delay_od20.
+     - The own row delay_od20_mismatch of signoff/trig.toml. On the trig block 73 of the 80 delays exceed 6 ns,
+       at most 9.41 ns, with no missing edge. Open in trig:spec:delay_od20_mismatch.
    * - R13
      - The crossings ran only the supply bench, which passes more easily when the tail is starved, and they left
        out ss at 85 C with 1.14 V and the temperature ends of sf and fs. On the first block at 1.14 V the window
@@ -429,3 +433,21 @@ the findings as follows.
 - The area concern of the closing paragraph: the block is drawn at 1362.06 um2.
 
 N5 to N11 were not run again on the drawn block.
+
+The sign-off benches
+~~~~~~~~~~~~~~~~~~~~
+
+Since the benches were built, ``signoff run signoff/trig.toml`` judges every row on the extracted netlist of the
+trig block (doc/notes/benches.md names the run).
+
+- N1 and N2: the offset row reads 10.67 mV on mean +/- 3 sigma and the hysteresis 3.60 to 5.23 mV at the five
+  corners. Both are met, and so is hysteresis_mismatch (R11).
+- N3 and N4: delay_od20 reads 6.06 to 7.68 ns and delay_od20_mismatch misses on 73 of 80 delays (R12).
+- N12: the supply bench takes VTH at both ends of the binding span, with VIN on the baseline for OUT low. At fs
+  it reads 41.19 uA with VTH 60 mV above the baseline, against 39.90 uA at 20 mV, so the row misses there. Open in
+  trig:spec:supply_current.
+- N10: delay_small finds no 4 pe edge at 20 mV above VTH at ss and sf, and no 1 pe edge at 5 mV at sf, so the
+  stretch row delay_od5 reads "not measured" there.
+- H7 and H12: the faults run as patches on a copy. no_cross_pair (M12 and M13 removed) reads -0.02 to 0.08 mV of
+  hysteresis at the five corners, and half_width_input (M1 at 5 um fingers) -46.3 mV on mean - 3 sigma of the
+  offset. Each fails its row.

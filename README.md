@@ -36,7 +36,31 @@ of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything
 items in signoff/pending, which `make check` prints.
 
 The limits are the locked ones in signoff/trig.limits.toml. specs/trigger.toml holds the same corners and rows,
-together with the bench conditions, and a test keeps the two equal.
+together with the bench conditions and the CITIROC fast shaper of the stimulus, and a test keeps the two equal.
+signoff/trig.toml adds the benches, our own rows from the design review and the planted faults.
+
+## Benches
+
+Every row is judged by a plain ngspice deck that the sign-off tool runs on the extracted netlist at every corner,
+and on 40 mismatch samples at tt where the row asks for them. The decks are built from benches/trig by
+`python3 -m chrel benches out/trig`, which first recomputes the shaper's time constants, peak frequency and peak
+gain and stops when any differs from the stated value by more than 0.1 %.
+
+| bench | stimulus | figures |
+|---|---|---|
+| delay | 1 and 2 pe pulses 20 mV above VTH, 1 pe 30 mV above | td_od20_ns (both pulses), td_od30_ns |
+| delay_small | 1 pe 5 and 10 mV above VTH, 4 pe 20 and 50 mV above | td_od5_ns, td_od10_ns, td_4pe_od20_ns, td_4pe_od50_ns, each allowed to fail |
+| kickback | 2 pe pulse 20 mV above VTH | kick_mv |
+| ramp | VIN from VTH - 100 mV to VTH + 100 mV and back at 0.5 mV/us, VTH 40 mV above the baseline | offset_mv, hyst_mv, trip_up_mv, trip_down_mv |
+| supply | DC, VTH 20 and 60 mV above the baseline, OUT low (VIN on the baseline) and high (VIN 20 mV above VTH) | idd_ua, idd_low_ua, idd_high_ua |
+| line | VDD steps of 60 mV in 1 ns, VIN 10 mV below and above VTH | line_flips |
+| range | VIN from 0 V to VDD and back, VTH 20 and 60 mV above the baseline | range_flips, each way |
+| trips | DC sweeps of VIN up and down, and up at VDD -/+ 60 mV | dc_trip_up_mv, dc_trip_down_mv, line_shift_mv |
+
+The trips deck is not a sign-off bench. tests/test_trips.py runs it with the ramp at tt to cross-check the trip
+points.
+
+doc/notes/benches.md gives every figure at every corner from the CI run it names, and the CI time budget.
 
 ## Commands
 
@@ -44,6 +68,7 @@ together with the bench conditions, and a test keeps the two equal.
 |---|---|---|
 | `python3 -m chrel netlist designs/trig.toml` | the design file | out/trig/design.toml, out/trig/trig.spice |
 | `python3 -m chrel layout out/trig` | out/trig/design.toml | out/trig/trig.gds, prints the bounding-box area |
+| `python3 -m chrel benches out/trig [--spec FILE]` | specs/trigger.toml, benches/trig | checks the shaper, then writes the sign-off bench decks into out/trig/benches |
 | `python3 -m chrel wiring out/trig NETLIST [--report REPORT]` | out/trig/design.toml, an extracted netlist, signoff's report.json | the wiring of each internal net against the design's allowance; fails on a net over it |
 | `python3 -m chrel.first MEASURE --corner C [--design FILE] [--no-wiring]` | the design file (designs/trig.toml by default), specs/trigger.toml, benches/first | schematic-level runs under build/first, figures as `name = number` |
 
@@ -51,7 +76,7 @@ The runs of `chrel.first` add the design's [wiring] table (fF per internal net) 
 in the bench deck, never in the block netlist. `--no-wiring` leaves it out, and so does a run on an extracted netlist
 (`--netlist`), which carries its own.
 
-doc/notes/trig.md holds the floorplan of the trig block, its wiring against the allowance and its figures after
-extraction. It misses the delay row after extraction. doc/notes/decision_circuits.md holds the schematic-level
+doc/notes/trig.md holds the floorplan of the trig block, its wiring against the allowance and our own runs of its
+extracted netlist. It misses the delay rows and, at fs, the supply row. doc/notes/decision_circuits.md holds the schematic-level
 sizing of the circuit and the search that led to it, and doc/notes/first_block.md the figures of the first block,
 which the trig block replaced. The design review table is in doc/design_review.rst.

@@ -6,9 +6,11 @@ extraction (`parasitics = "rc"`), and the no_guard_ring fault is caught by lvs. 
 60.915 um, 1362.059 um2 against the 1500 um2 limit and the 1000 um2 aim.
 
 On our own runs of the extracted netlist the block meets the offset (10.70 mV over the 40 tt samples), the
-hysteresis (3.71 to 5.41 mV at the five corners, 3.38 mV at mean - 3 sigma) and the supply (34.49 to 39.90 uA).
-It misses the delay row at every corner, with 6.09 to 7.68 ns against 6 ns. The signoff benches of these rows are
-not built yet, so every row stays on signoff/pending.
+hysteresis (3.71 to 5.41 mV at the five corners, 3.38 mV at mean - 3 sigma) and the supply with VTH 20 mV above
+the baseline (34.49 to 39.90 uA). It misses the delay row at every corner, with 6.09 to 7.68 ns against 6 ns. The
+figures below are those runs, made with `python -m chrel.first` before the sign-off benches existed.
+doc/notes/benches.md gives the sign-off figures. They agree with these within the ramp's resolution, and the
+supply bench there also takes VTH 60 mV above the baseline, where the block misses the row at fs.
 
 The figures of this note ran on the design file and layout of commit 319ae3a, which later commits keep (the GDS
 drawn from them is the same shape for shape). Those of the sizing drawn first ran on commit db0bfcb, and each

@@ -1,0 +1,180 @@
+# Benches of the trig block
+
+`signoff run signoff/trig.toml` judges every row of the specification on the extracted netlist of the trig block
+(Magic's R and C extraction) at the five corners, and on 40 fixed-seed mismatch samples at tt where a row asks for
+them. The decks are plain ngspice decks built from benches/trig by `python3 -m chrel benches out/trig`, which first
+recomputes the shaper and stops if it is off. `make check` builds them before the sign-off run.
+
+The figures below come from the CI run on commit 2720427 (a fresh clone, `bash .ci/run` with an empty HOME, held
+to two cores with `taskset -c 0,1`). They were read from that run's build/signoff/trig/report.json and from the run logs under build/signoff/trig/spec,
+with a scratch script that is not kept.
+
+## Rows
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| delay_od20 | 6 ns max | 7.68 ns | sf, 2 pe | missed at every corner |
+| offset | -15 to 15 mV on mean -/+ 3 sigma | -10.67 mV | tt, 40 samples | met |
+| hysteresis | 3 to 12 mV | 3.60 mV | ff | met |
+| supply_current | 40 uA max | 41.19 uA | fs, OUT low, VTH 60 mV above the baseline | missed at fs |
+| area | 1500 um2 max | 1362.06 um2 | | met |
+| delay_od5 (stretch) | 15 ns max | no edge | sf | not measured at sf |
+| kickback (stretch) | 2 mV max | 1.90 mV | ss | met |
+| delay_od20_mismatch (own) | 6 ns max on every sample | 9.41 ns | tt sample 9 | missed, 73 of 80 over |
+| hysteresis_mismatch (own) | 3 to 12 mV on mean -/+ 3 sigma | 3.32 mV | tt, 40 samples | met |
+| range_flips (own) | exactly 1 each way | 1 | every corner | met |
+| line_flips (own) | 0 | 0 | every corner | met |
+
+The own rows come from the design review (R11 and R12) and from the bench table of the architecture. The missed
+rows stay on signoff/pending with these figures.
+
+## Figures at the five corners
+
+| bench | figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| delay | td_od20_ns, 1 pe / 2 pe | 6.80 / 6.82 | 7.45 / 7.58 | 6.06 / 6.08 | 7.49 / 7.68 | 7.09 / 6.59 |
+| delay | td_od30_ns | 6.14 | 6.71 | 5.48 | 6.69 | 6.50 |
+| delay_small | td_od5_ns | 11.52 | 12.40 | 10.12 | no edge | 11.20 |
+| delay_small | td_od10_ns | 8.26 | 9.02 | 7.37 | 9.49 | 8.47 |
+| delay_small | td_4pe_od20_ns | 14.26 | no edge | 12.82 | no edge | 9.55 |
+| delay_small | td_4pe_od50_ns | 8.92 | 9.36 | 8.65 | 10.38 | 5.92 |
+| kickback | kick_mv | 1.65 | 1.90 | 1.46 | 1.63 | 1.34 |
+| ramp | trip_up_mv | 1.73 | 1.23 | 1.85 | 2.87 | 0.85 |
+| ramp | trip_down_mv | -2.75 | -4.00 | -1.75 | -1.38 | -4.38 |
+| ramp | offset_mv | -0.51 | -1.39 | 0.05 | 0.75 | -1.76 |
+| ramp | hyst_mv | 4.48 | 5.23 | 3.60 | 4.25 | 5.23 |
+| supply | idd_low_ua | 39.49 | 38.72 | 39.49 | 36.07 | 41.19 |
+| supply | idd_high_ua | 36.17 | 35.55 | 35.90 | 32.89 | 39.28 |
+| line | line_flips, VIN below / above VTH | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| range | range_flips, up / down, VTH 20 mV, then 60 mV | 1 / 1, 1 / 1 | 1 / 1, 1 / 1 | 1 / 1, 1 / 1 | 1 / 1, 1 / 1 | 1 / 1, 1 / 1 |
+
+Delays are in ns, from VIN crossing the VTH source voltage to OUT crossing VDD/2. "No edge" means OUT did not rise
+in the 80 ns after the pulse started. Those measures are allowed to fail in delay_small, so the run keeps its other
+figures.
+
+## Mismatch samples at tt
+
+| figure | mean | sigma | least | greatest | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|---|---|
+| offset_mv | -0.25 | 3.47 | -9.71 | 8.50 | -10.67 | 10.17 |
+| hyst_mv | 4.46 | 0.38 | 3.67 | 5.49 | 3.32 | 5.60 |
+| trip_up_mv | 1.98 | 3.45 | -7.40 | 10.73 | | |
+| trip_down_mv | -2.48 | 3.51 | -12.01 | 6.28 | | |
+| td_od20_ns, 80 delays | 6.95 | 0.89 | 4.90 | 9.41 | | |
+| td_od30_ns | 6.19 | 0.74 | 4.30 | 7.95 | | |
+
+Every sample toggled once each way on the ramp and gave an edge on both pulses. 73 of the 80 delays at 20 mV and 21
+of the 40 at 30 mV exceed 6 ns.
+
+## The stimulus
+
+The shaper is the inverting band-pass of the CITIROC paper around an ideal amplifier (gain 1e6, pole at 1 MHz),
+resting at the 0.35 V baseline. Its values are in specs/trigger.toml, and chrel/shaper.py recomputes the figures
+that the specification states before any deck is built.
+
+| figure | stated | recomputed | ngspice AC run |
+|---|---|---|---|
+| tau | 15 ns | 15.000 ns (Rs Cs and Rf Cf) | 15.0076 ns, from the -3 dB points (+0.050 %) |
+| peak frequency | 10.61 MHz | 10.6103 MHz | 10.6103 MHz (-0.0003 %) |
+| peak gain | 25 | 25.000 | 24.9994 (-0.0026 %) |
+
+The AC figures are those of `test_ac_run_agrees_with_the_recomputed_figures` in tests/test_shaper.py, whose limit
+is 1 %. The 0.05 % on tau is the amplifier's finite gain-bandwidth. The SiPM pulse (1 ns rise, 50 ns fall) is
+scaled from the analytic shaper response so that one photoelectron peaks 40 mV above the baseline. A transient of
+the delay deck's own stimulus reads 39.99 mV, 13 ns after the pulse starts
+(`test_delay_deck_pulse_peaks_at_one_photoelectron`).
+
+## Bench choices
+
+- The ramp's largest time step is 250 ns. The latch flips within one step, so each trip point is resolved to one
+  step of VIN, 0.125 mV at 0.5 mV/us. A ramp sample on the extracted netlist at tt, alone on the machine, read:
+
+  | largest step | trip up | trip down | hysteresis | run time |
+  |---|---|---|---|---|
+  | 100 ns | 1.708 mV | -2.750 mV | 4.458 mV | 35.5 s |
+  | 250 ns | 1.727 mV | -2.750 mV | 4.477 mV | 14.2 s |
+  | 1 us | 1.906 mV | -2.500 mV | 4.406 mV | 4.7 s |
+
+- The pulse benches step at 50 ps at most. The delays at tt are those of chrel.first's own deck on the same
+  extracted netlist with a 20 ps step (6.80 and 6.82 ns), which is the second simulation of the delay figure.
+- td_od10_ns sits in delay_small and not in delay. A mismatch sample whose rising trip lies above 10 mV has no edge
+  at 10 mV of overdrive, so that measure can fail on a good design, and it must not share a deck with td_od20_ns.
+- The supply bench takes VTH at both ends of the binding span (20 and 60 mV above the baseline), with VIN on the
+  baseline for OUT low and 20 mV above VTH for OUT high. The low state draws more the further VIN lies below VTH,
+  so the top of the span sets the figure. With VTH 20 mV above the baseline alone the row would read 39.90 uA at fs,
+  from our earlier runs of the same extracted netlist (doc/notes/trig.md).
+- The ramp prints trip points only when OUT starts low, rises once on the way up and falls once on the way down.
+  The range and line decks print their counts only when OUT sits in the state meant at the start (and at VDD, for
+  range). A missing figure fails its row.
+- Every bench feeds VTH from an ideal source through 10 kOhm and draws the reference with an ideal 2 uA sink.
+- tests/test_decks.py runs every deck on ideal stand-in blocks whose figures are known, including cases just past
+  the deck's own levels and both orders where a deck picks the larger value.
+
+## Trip-point cross-check
+
+tests/test_trips.py runs the ramp deck at 0.5 mV/us, the same deck at 0.1 mV/us over VTH -/+ 20 mV, and the trips
+deck (DC sweeps of VIN with 0.1 mV steps), at tt on the schematic netlist, and holds each trip point to the
+0.5 mV/us ramp within 0.25 mV. One run of it read:
+
+| method | trip up | trip down |
+|---|---|---|
+| ramp, 0.5 mV/us | 1.85 mV | -2.59 mV |
+| ramp, 0.1 mV/us | 1.80 mV | -2.58 mV |
+| DC sweep, up and down | 1.85 mV | 1.85 mV |
+
+The falling DC sweep loses the high state where the rising sweep trips and reads the rising trip point again. A
+sweep started in the high state with a .nodeset followed it down to -2.55 mV, so the latch holds that state. The
+case stays in the test as an expected miss. The same deck prints line_shift_mv, the larger move of the rising trip
+for VDD 60 mV up or down, from rising sweeps only: 1.30 mV at tt. It is not a sign-off bench, because no row reads
+it and one of its sweeps ran for over 10 minutes in repeated gmin stepping on the extracted netlist at tt.
+
+## Planted faults
+
+Each fault is a patch that the sign-off tool applies to a copy of the project, which is then rebuilt and run on
+the row that must fail.
+
+| fault | patch | fails | figure in the fault run |
+|---|---|---|---|
+| no_guard_ring | the pair's n-tap ring is not drawn | lvs | the pair's well is a net of its own |
+| half_width_input | M1 at 5 um fingers against 10 um on M2, drawn as two plain devices | offset | -46.31 mV on mean - 3 sigma |
+| no_cross_pair | M12 and M13 removed | hysteresis | -0.02 to 0.08 mV at the five corners |
+
+The half-width pair cannot stay a common-centroid island, because an island takes one finger width, and the
+floorplan now refuses such an island instead of drawing it at one width.
+
+## CI time budget
+
+The architecture asks CI to end within 60 minutes on a two-core machine. The run above was held to two cores of
+this machine and took 37.4 minutes from the clone's install to the open items.
+
+| step | two cores, commit 2720427 |
+|---|---|
+| install, netlist, layout and decks | under 1 min |
+| unit tests (441, with the deck, shaper and trip-point runs) | 4.0 min |
+| signoff drc, lvs and pex | 12 s |
+| signoff spec, 115 runs | 20.7 min |
+| signoff faults, 3 planted copies | 12.6 min |
+| wiring check and open items | under 1 min |
+| total | 37.4 min |
+
+The spec step is the sum of its runs over two workers. Per run, on two cores:
+
+| bench | runs | median per run | sum |
+|---|---|---|---|
+| delay (5 corners and 40 samples, three pulses each) | 45 | 23.4 s | 17.9 min |
+| ramp (5 corners and 40 samples) | 45 | 19.6 s | 14.7 min |
+| range | 5 | 43.4 s | 3.7 min |
+| delay_small | 5 | 29.6 s | 2.5 min |
+| line | 5 | 17.7 s | 1.6 min |
+| kickback | 5 | 8.4 s | 0.7 min |
+| supply | 5 | 0.9 s | 0.1 min |
+
+One ramp sample took 14.2 s alone on the machine and 15 to 29 s in this run. The half_width_input fault runs the
+40-sample ramp again, which is most of the fault step. The same CI on all eight cores of this machine took 11.2 minutes on commit 53db0ee (tests 1.4, spec 4.6 and
+faults 5.1 minutes).
+
+The budget of the architecture gives 15 minutes to the signoff run of the laid-out block with its faults and
+2 x 8 minutes to the two further sizings. The laid-out block alone takes 33 minutes on two cores, and a further
+sizing with the same rows and no faults would take about 21. With both, CI on two cores would run about 80
+minutes, so the mismatch rows are the step to shorten before the further sizings come: the 40 delay samples are
+the largest item (17.9 minutes with their corners).
