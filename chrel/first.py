@@ -36,7 +36,6 @@ RAMP_MAX_STEP = 100e-9
 NO_HYSTERESIS_MV = 0.5
 TAIL_DROP = 0.90  # printed edge where the tail current is down to this share of its value at the lower edge
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 PRINTED = re.compile(r"^@m\.xdut\.x(\w+)\.m\S+\[(\w+)\]\s*=\s*(\S+)\s*$")
 DEVICE_VECTOR = re.compile(r"@(M\w+)\[(\w+)\]")
 EACH = re.compile(r"^.*@EACH\[.*$", re.M)  # a line repeated for every device of the design
@@ -197,19 +196,12 @@ def read_table(path, columns, log):
 
 
 def read_figures(text, log):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise RunError(f"{log}: figure {match[1]} is not a number: {match[2]}") from None
-        if not math.isfinite(value):
-            raise RunError(f"{log}: figure {match[1]} is not finite")
-        figures[match[1]] = value
-    return figures
+    """The last value printed under each name."""
+    try:
+        found = bench_run.read_figures(text, log)
+    except bench_run.SimulationError as error:
+        raise RunError(str(error)) from None
+    return {name: values[-1] for name, values in found.items()}
 
 
 def need(figures, names, log):
