@@ -21,7 +21,7 @@ MAX_JOBS = 3
 
 # Without the HSPICE behaviour ngspice picks a model bin by total width but evaluates it per finger, which
 # moves a multi-finger device by up to 0.1 V and makes some sizes fail to load.
-SPICE_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
+SPICE_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 
 # SIPM PULSE TIMING
 T_PULSE = 10e-9

@@ -9,7 +9,9 @@ from pathlib import Path
 
 LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 NETLIST = "cells.spice"  # the block, under the name the sign-off tool gives it
-SPICE_INIT = ("set ngbehavior=hsa",)  # as in signoff/trig.toml
+# the kit's binning from signoff/trig.toml, and one thread as the sign-off tool sets it, because ngspice
+# starts two OpenMP threads whatever OMP_NUM_THREADS says
+SPICE_INIT = ("set ngbehavior=hsa", "set num_threads=1")
 
 FAILURE = re.compile(r"error|fatal|abort|too small|singular|not available|no such|failed|not converge", re.I)
 FAILED_MEASURE = re.compile(r"^\s*(?:error:\s*measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+)\s.*\bfailed!?\s*$)", re.I)

@@ -221,7 +221,7 @@ def test_run_folder_and_figures(kit, tmp_path, monkeypatch, block):
     assert figures == {"out_v": [1.2]}
     run = tmp_path / "run"
     assert (run / "cells.spice").read_text() == block.read_text()
-    assert (run / ".spiceinit").read_text() == "set ngbehavior=hsa\n"
+    assert (run / ".spiceinit").read_text() == "set ngbehavior=hsa\nset num_threads=1\n"
     assert "threads 1" in (run / "ngspice.log").read_text()
 
 
