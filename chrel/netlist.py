@@ -10,10 +10,9 @@ def _fmt(value):
     return f"{value:.6g}"
 
 
-def _junctions(device):
-    finger = device.w
-    drains = (device.nf + 1) // 2
-    sources = (device.nf + 2) // 2
+def junctions(finger, nf):
+    drains = (nf + 1) // 2
+    sources = (nf + 2) // 2
     return {
         "ad": drains * finger * DIFFUSION,
         "as": sources * finger * DIFFUSION,
@@ -27,7 +26,7 @@ def device_line(design, name):
     drain, gate, source, bulk = design.module.TERMINALS[name]
     fields = [f"X{name}", drain, gate, source, bulk, f"sky130_fd_pr__{device.model}"]
     fields += [f"L={_fmt(device.l)}", f"W={_fmt(device.total_w)}", f"nf={device.nf}"]
-    fields += [f"{key}={_fmt(value)}" for key, value in _junctions(device).items()]
+    fields += [f"{key}={_fmt(value)}" for key, value in junctions(device.w, device.nf).items()]
     return " ".join(fields)
 
 
