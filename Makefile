@@ -6,7 +6,7 @@ INSTALLED := build/install.stamp
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install netlist layout benches signoff wiring test check clean
+.PHONY: all install tables netlist layout benches signoff wiring test check clean
 
 all: signoff
 
@@ -16,6 +16,15 @@ install: $(INSTALLED)
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	@mkdir -p $(@D)
+	@touch $@
+
+# DEVICE TABLES
+TABLES := build/tables/tables.stamp
+
+tables: $(TABLES)
+
+$(TABLES): $(INSTALLED) chrel/tables.py chrel/mismatch.py specs/trigger.toml
+	$(CHREL) tables
 	@touch $@
 
 # BUILD
@@ -37,8 +46,10 @@ wiring: signoff
 	$(CHREL) wiring $(OUT) build/signoff/$(DESIGN)/netlists/$(DESIGN).spice --report build/signoff/$(DESIGN)/report.json
 
 # TEST
-test: $(INSTALLED)
-	$(PYTHON) -m pytest -q
+# The cross-checks of the tables against single-device runs are listed by name.
+test: $(INSTALLED) $(TABLES)
+	$(PYTHON) -m pytest -q --ignore=tests/test_tables_kit.py
+	$(PYTHON) -m pytest -v -rP tests/test_tables_kit.py
 
 check: test wiring
 	@echo "Open items (signoff/pending):"

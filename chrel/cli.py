@@ -1,11 +1,12 @@
 """Command-line interface of chrel."""
 
 import argparse
+import os
 import shutil
 import sys
 from pathlib import Path
 
-from chrel import benches, netlist, wiring
+from chrel import benches, mismatch, netlist, tables, wiring
 from chrel import design as design_file
 from chrel import shaper as shaper_file
 from chrel import spec as spec_file
@@ -49,6 +50,19 @@ def _benches(args):
         print(f"bench {path}")
 
 
+def _tables(args):
+    spec = spec_file.load(args.spec)
+    names = args.corners.split(",") if args.corners else list(spec.corners)
+    for name in names:
+        spec.corner(name)
+    jobs = args.jobs or os.cpu_count() or 1
+    tables.build(spec, names, args.out, jobs)
+    for name in names:
+        for line in tables.summary(tables.load(tables.path_of(args.out, name))):
+            print(f"tables: {line}")
+    mismatch.build(spec, args.out, jobs=jobs)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="chrel")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -73,10 +87,18 @@ def main(argv=None):
     command.add_argument("--spec", default="specs/trigger.toml")
     command.set_defaults(run=_benches)
 
+    command = commands.add_parser("tables", help="sweep the devices at each corner and fit Pelgrom at tt")
+    command.add_argument("--corners", help="comma-separated corners of the specification, default all")
+    command.add_argument("--spec", default="specs/trigger.toml")
+    command.add_argument("--out", default="build/tables")
+    command.add_argument("--jobs", type=int, help="ngspice processes at once, default the core count")
+    command.set_defaults(run=_tables)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (design_file.DesignError, benches.BenchError, shaper_file.ShaperError, spec_file.SpecError) as error:
+    except (design_file.DesignError, benches.BenchError, shaper_file.ShaperError, spec_file.SpecError, tables.TableError,
+            mismatch.MismatchError) as error:
         print(f"chrel: {error}", file=sys.stderr)
         return 2
 

@@ -83,7 +83,9 @@ First review of the plan
      - The tables swept VGS from 0 V, where a native device already carries 20 to 109 uA.
      - medium
      - The native device is swept from -0.6 V or by forced current.
-     - The table test at negative VGS, with chrel tables.
+     - The native's sweep starts at -0.6 V. tests/test_tables_kit.py holds, at every corner, that W/L = 4/0.5
+       carries more than 10 uA at VGS = 0 and that every length and VSB of the table reaches below 0.5 uA at its
+       lowest VGS (doc/notes/tables.md).
    * - R10
      - With VTH fed through 10 kOhm, the tail node coupled through the pair's gate capacitance and raised VTH by
        3.7 mV (1 pe) and 14 mV (4 pe) before the output toggled.

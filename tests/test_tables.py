@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from chrel import spec as spec_file
-from chrel import tables
+from chrel import cli, mismatch, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "trigger.toml"
@@ -337,3 +337,21 @@ def test_table_without_a_quantity_fails(tmp_path):
              vds=np.array([0.3]), vsb=np.array([0.0]))
     with pytest.raises(tables.TableError, match="not a readable table"):
         tables.load(path)
+
+
+# COMMAND
+def test_command_refuses_an_unknown_corner(capsys):
+    assert cli.main(["tables", "--corners", "tt,hot", "--spec", str(SPEC)]) == 2
+    assert "unknown corner 'hot'" in capsys.readouterr().err
+
+
+def test_command_fails_on_a_fit_off_the_kit(tmp_path, monkeypatch, capsys):
+    def fit_off_the_kit(*args, **kwargs):
+        raise mismatch.MismatchError("Pelgrom fit off the kit: pfet_01v8_lvt")
+
+    monkeypatch.setattr(tables, "build", lambda *args, **kwargs: {})
+    monkeypatch.setattr(tables, "summary", lambda table: [])
+    monkeypatch.setattr(tables, "load", lambda path: None)
+    monkeypatch.setattr(mismatch, "build", fit_off_the_kit)
+    assert cli.main(["tables", "--corners", "tt", "--out", str(tmp_path), "--spec", str(SPEC)]) == 2
+    assert "chrel: Pelgrom fit off the kit" in capsys.readouterr().err

@@ -18,8 +18,8 @@ Build the trig block from its design file and run the sign-off on it:
 
     make signoff
 
-Run the tests, the build and the sign-off, hold the extracted wiring to the design's allowance, and print the open
-items:
+Build the device tables, run the tests, the build and the sign-off, hold the extracted wiring to the design's
+allowance, and print the open items:
 
     make check
 
@@ -66,6 +66,7 @@ doc/notes/benches.md gives every figure at every corner from the CI run it names
 
 | command | reads | writes |
 |---|---|---|
+| `python3 -m chrel tables [--corners tt,ss,ff,sf,fs]` | specs/trigger.toml, the kit's models | build/tables/CORNER.npz, build/tables/pelgrom.toml |
 | `python3 -m chrel netlist designs/trig.toml` | the design file | out/trig/design.toml, out/trig/trig.spice |
 | `python3 -m chrel layout out/trig` | out/trig/design.toml | out/trig/trig.gds, prints the bounding-box area |
 | `python3 -m chrel benches out/trig [--spec FILE]` | specs/trigger.toml, benches/trig | checks the shaper, then writes the sign-off bench decks into out/trig/benches |
@@ -75,6 +76,17 @@ doc/notes/benches.md gives every figure at every corner from the CI run it names
 The runs of `chrel.first` add the design's [wiring] table (fF per internal net) as one capacitor to ground per net
 in the bench deck, never in the block netlist. `--no-wiring` leaves it out, and so does a run on an extracted netlist
 (`--netlist`), which carries its own.
+
+## Device tables
+
+`python3 -m chrel tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at every corner of the
+specification, one ngspice process per corner, and stores gm/ID, gm/gds, fT and ID/W against gm/ID, length, finger
+width, VDS and VSB in build/tables/CORNER.npz. A look-up outside the swept sizes and voltages fails rather than
+extrapolating. The same command fits the Pelgrom coefficients of Vgs at a fixed current from 200 mismatch samples
+at tt into build/tables/pelgrom.toml. It stops when the fit of the drawn threshold shifts lies more than 10 % from
+the kit's mismatch parameter, or the fit of Vgs more than 10 % from that parameter times the model's own Vgs per
+Vth. `make test` runs tests/test_tables_kit.py on the built tables, which holds them against separate
+single-device runs. doc/notes/tables.md gives the figures and the build time per corner.
 
 doc/notes/trig.md holds the floorplan of the trig block, its wiring against the allowance and our own runs of its
 extracted netlist. It misses the delay rows and, at fs, the supply row. doc/notes/decision_circuits.md holds the schematic-level
