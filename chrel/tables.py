@@ -31,8 +31,10 @@ class Device:
     vgs_from: float  # lowest |VGS| swept, V
 
 
-# The lengths and widths fall on and between the kit's bin edges. The native device conducts at
-# VGS = 0, so its sweep starts at -0.6 V to reach its few-uA operating points.
+# The lengths and widths fall on and between the kit's bin edges. At VGS = 0 the native device carries three
+# times less current just above its 0.6 um length edge than just below it, so 0.595 um, the longest drawable
+# length below the edge, is swept too.
+# The native device conducts at VGS = 0, so its sweep starts at -0.6 V to reach its few-uA operating points.
 DEVICES = {
     "nfet_01v8_lvt": Device(
         "n", (0.42, 0.7, 1.0, 2.0, 3.0, 5.0, 7.0),
@@ -42,7 +44,7 @@ DEVICES = {
         "p", (0.42, 0.55, 1.0, 2.0, 3.0, 5.0, 7.0, 10.0),
         (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0), 0.0,
     ),
-    "nfet_03v3_nvt": Device("n", (0.42, 0.7, 1.0, 2.0, 4.0, 8.0), (0.5, 0.6, 0.7, 0.8, 0.9), -0.6),
+    "nfet_03v3_nvt": Device("n", (0.42, 0.7, 1.0, 2.0, 4.0, 8.0), (0.5, 0.55, 0.595, 0.6, 0.7, 0.8, 0.9), -0.6),
 }
 VGS_STEP = 0.01
 VGS_TOP = 1.2
@@ -55,6 +57,7 @@ SIGNED = ("cgg", "cgd", "cdg", "cdd", "capbd", "cgso", "cgdo", "cgbo")
 WRAPPED = re.compile(r"^[vi]\((.*)\)$")
 DERIVED = ("cgate", "gm_id", "gm_gds", "ft", "id_w")
 AXES = ("w", "l", "vds", "vsb")
+GEOMETRIC = ("w", "l")
 
 
 # DECK
@@ -346,16 +349,22 @@ class DeviceTable:
     def _brackets(self, axis, value):
         """[(index, weight)] of the grid points around value, refusing a point outside."""
         grid = self.axes[axis]
-        unit = "um" if axis in ("w", "l") else "V"
+        unit = "um" if axis in GEOMETRIC else "V"
         if not math.isfinite(value) or value < grid[0] - 1e-9 or value > grid[-1] + 1e-9:
             raise TableError(
                 self._where(f"{axis} = {value:g} {unit} lies outside the table ({grid[0]:g} to {grid[-1]:g} {unit})")
             )
+        value = min(max(value, grid[0]), grid[-1])
         upper = int(np.searchsorted(grid, value, side="left"))
-        if upper < len(grid) and abs(grid[upper] - value) < 1e-9:
+        if abs(grid[upper] - value) < 1e-9:
             return [(upper, 1.0)]
         lower = upper - 1
-        share = (value - grid[lower]) / (grid[upper] - grid[lower])
+
+        # drive and capacitance scale near 1/L and W, so lengths and widths are weighed on a log scale
+        if axis in GEOMETRIC:
+            share = math.log(value / grid[lower]) / math.log(grid[upper] / grid[lower])
+        else:
+            share = (value - grid[lower]) / (grid[upper] - grid[lower])
         return [(lower, 1.0 - share), (upper, share)]
 
     def _curve_at(self, quantity, index, gm_id, vgs):
@@ -363,14 +372,19 @@ class DeviceTable:
         if vgs is not None:
             if vgs < self.vgs[0] - 1e-9 or vgs > self.vgs[-1] + 1e-9:
                 raise TableError(self._where(f"vgs = {vgs:g} V lies outside the table ({self.vgs[0]:g} to {self.vgs[-1]:g} V)"))
-            return float(np.interp(vgs, self.vgs, values))
-        low, high = self.gm_id_span(index)
-        if not low - 1e-9 <= gm_id <= high + 1e-9:
-            raise TableError(self._where(f"gm/ID = {gm_id:g} /V lies outside the table ({low:.3g} to {high:.3g} /V here)"))
-        start = self.strongest(index)
-        ratio = self.data["gm_id"][index][start:]
-        # gm/ID falls as VGS rises from its largest value, so the curve is read backwards
-        point = float(np.interp(gm_id, ratio[::-1], self.vgs[start:][::-1]))
+            point = vgs
+        else:
+            low, high = self.gm_id_span(index)
+            if not low - 1e-9 <= gm_id <= high + 1e-9:
+                raise TableError(self._where(f"gm/ID = {gm_id:g} /V lies outside the table ({low:.3g} to {high:.3g} /V here)"))
+            start = self.strongest(index)
+            ratio = self.data["gm_id"][index][start:]
+            # gm/ID falls as VGS rises from its largest value, so the curve is read backwards
+            point = float(np.interp(gm_id, ratio[::-1], self.vgs[start:][::-1]))
+
+        # currents change by decades along VGS, so a curve that stays positive is read on a log scale
+        if quantity != "vgs" and np.all(values > 0):
+            return float(np.exp(np.interp(point, self.vgs, np.log(values))))
         return float(np.interp(point, self.vgs, values))
 
     def strongest(self, index):
@@ -391,14 +405,16 @@ class DeviceTable:
         corners = [[]]
         for axis, value in zip(AXES, (w, l, vds, vsb)):
             corners = [done + [pair] for done in corners for pair in self._brackets(axis, float(value))]
-        total = 0.0
+        weights, values = [], []
         for pairs in corners:
             weight = math.prod(share for _, share in pairs)
             if weight == 0.0:
                 continue
-            index = tuple(position for position, _ in pairs)
-            total += weight * self._curve_at(quantity, index, gm_id, vgs)
-        return total
+            weights.append(weight)
+            values.append(self._curve_at(quantity, tuple(position for position, _ in pairs), gm_id, vgs))
+        if quantity != "vgs" and min(values) > 0:
+            return math.exp(sum(weight * math.log(value) for weight, value in zip(weights, values)))
+        return sum(weight * value for weight, value in zip(weights, values))
 
 
 class Table:

@@ -56,6 +56,12 @@ def test_interpolation_lies_between_the_points(device, axis, low, high):
     assert min(values[0], values[2]) < values[1] < max(values[0], values[2])
 
 
+def test_current_against_length_is_read_on_a_log_scale(device):
+    # the synthetic current goes as 1/L, which a log scale carries exactly
+    long = device.at("id", w=1.0, l=1.0, vds=0.3, vgs=0.6)
+    assert device.at("id", w=1.0, l=0.6, vds=0.3, vgs=0.6) == pytest.approx(long / 0.6, rel=1e-9)
+
+
 def test_gm_id_look_up_lies_between_the_vgs_points(device):
     ratio = device.data["gm_id"][0, 0, 0, 0]
     start = device.strongest((0, 0, 0, 0))

@@ -160,6 +160,14 @@ def test_native_reaches_below_its_operating_current(corner):
             assert entry.at("id", **point, vgs=float(entry.vgs[0])) < 0.5e-6
 
 
+def test_native_length_grid_holds_both_sides_of_its_bin_edge():
+    entry = table("tt").device("nfet_03v3_nvt")
+    below = entry.at("id", w=4.0, l=0.595, vds=0.6, vgs=0.0)
+    edge = entry.at("id", w=4.0, l=0.6, vds=0.6, vgs=0.0)
+    print(f"nfet_03v3_nvt W 4 at VGS 0: {below * 1e6:.3g} uA at L 0.595, {edge * 1e6:.3g} uA at L 0.6")
+    assert below > 2 * edge
+
+
 # PELGROM
 def pelgrom():
     path = FOLDER / mismatch.TABLE
@@ -218,3 +226,53 @@ def test_sensitivity_against_a_sweep_with_a_shifted_threshold(tmp_path, device):
     stored = pelgrom()["devices"][device.name]["area"][0]["sensitivity"]
     print(f"{device.name} W {width:g} L {length:g} at {current:g} uA: Vgs per Vth {stored:.4f}, from the sweeps {moved:.4f}")
     assert stored == pytest.approx(moved, rel=0.03)
+
+
+@pytest.mark.parametrize("device", list(POINTS))
+def test_interpolated_point_against_a_single_device(tmp_path, device):
+    # Off the grid on every axis, looked up by gm/ID, against the point of a fine VGS sweep where the
+    # single device's own gm/ID crosses the same value.
+    width, length, vds, vsb = {
+        "nfet_01v8_lvt": (1.5, 0.6, 0.5, 0.1),
+        "pfet_01v8_lvt": (1.5, 1.25, 0.5, 0.1),
+        "nfet_03v3_nvt": (3.0, 0.75, 0.5, 0.3),
+    }[device]
+    ratio = 12.0
+    corner = SPEC.corner("tt")
+    low = tables.DEVICES[device].vgs_from
+    source, drain, _, bulk = terminals(device, vds, vsb, 0.0)
+    sign = 1 if tables.DEVICES[device].channel == "n" else -1
+    junctions = " ".join(f"{key}={value:.6g}" for key, value in tables.netlist.junctions(width, 1).items())
+    inner = f"@m.xdev.msky130_fd_pr__{device}"
+    text = "\n".join([
+        f"fine {device}",
+        f".lib {simulate.library()} {corner['process']}",
+        f".temp {corner['temp']:.6g}",
+        f"xdev d g s b sky130_fd_pr__{device} W={width:g} L={length:g} nf=1 {junctions}",
+        f"vd d 0 {drain:.6g}",
+        f"vs s 0 {source:.6g}",
+        f"vb b 0 {bulk:.6g}",
+        f"vg g s 0",
+        ".control",
+        f"save {inner}[id] {inner}[gm]",
+        f"dc vg {sign * low:.6g} {sign * 1.2:.6g} {sign * 0.001:.6g}",
+        f"let ratio = abs({inner}[gm] / {inner}[id])",
+        "let current = abs(" + inner + "[id])",
+        f"meas dc gate find v-sweep when ratio={ratio:g} fall=last",
+        f"meas dc drain find current when ratio={ratio:g} fall=last",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    output = run(tmp_path, text)
+    found = dict(re.findall(r"^(gate|drain)\s*=\s*(\S+)", output, re.M))
+    assert set(found) == {"gate", "drain"}, output[-2000:]
+    gate, current = abs(float(found["gate"])), float(found["drain"])
+
+    entry = table("tt").device(device)
+    at = {"w": width, "l": length, "vds": vds, "vsb": vsb, "gm_id": ratio}
+    print(
+        f"{device} {at}: VGS {entry.at('vgs', **at):.4f} against {gate:.4f} V, "
+        f"ID/W {entry.at('id_w', **at):.5g} against {current / width:.5g} A/um"
+    )
+    assert entry.at("vgs", **at) == pytest.approx(gate, abs=0.005)
+    assert entry.at("id_w", **at) == pytest.approx(current / width, rel=0.05)
