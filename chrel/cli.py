@@ -55,7 +55,7 @@ def _tables(args):
     names = args.corners.split(",") if args.corners else list(spec.corners)
     for name in names:
         spec.corner(name)
-    jobs = args.jobs or os.cpu_count() or 1
+    jobs = args.jobs or len(os.sched_getaffinity(0))
     tables.build(spec, names, args.out, jobs)
     for name in names:
         for line in tables.summary(tables.load(tables.path_of(args.out, name))):
@@ -91,7 +91,7 @@ def main(argv=None):
     command.add_argument("--corners", help="comma-separated corners of the specification, default all")
     command.add_argument("--spec", default="specs/trigger.toml")
     command.add_argument("--out", default="build/tables")
-    command.add_argument("--jobs", type=int, help="ngspice processes at once, default the core count")
+    command.add_argument("--jobs", type=int, help="ngspice processes at once, default the cores this process may use")
     command.set_defaults(run=_tables)
 
     args = parser.parse_args(argv)
