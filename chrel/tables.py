@@ -138,7 +138,7 @@ def library_for(kit):
 
 
 def run_corner(library, corner, folder):
-    """One ngspice process for the corner; returns (seconds, peak memory in MB)."""
+    """One ngspice process for the corner; returns (seconds, peak resident memory in MiB, or None if not read)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("sweep_*"):
@@ -148,13 +148,18 @@ def run_corner(library, corner, folder):
     log = folder / "ngspice.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.monotonic()
+    peak = 0.0
     with open(log, "w") as stream:
         try:
             process = subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=folder, env=env, stdout=stream, stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise TableError(f"corner {corner['name']}: ngspice is not on PATH") from None
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+
+        # The child's own high-water mark is read while it runs, because the rusage of a child forked from
+        # a worker that already holds a table counts the worker's pages as well.
+        while process.poll() is None:
+            peak = max(peak, resident_peak(process.pid))
+            time.sleep(0.2)
     seconds = time.monotonic() - start
     if process.returncode != 0:
         raise TableError(f"corner {corner['name']}: ngspice ended with status {process.returncode}, see {log}")
@@ -162,7 +167,17 @@ def run_corner(library, corner, folder):
         simulate.check_log(log.read_text(), log)
     except simulate.SimulationError as error:
         raise TableError(f"corner {corner['name']}: {error}") from None
-    return seconds, usage.ru_maxrss / 1024.0
+    return seconds, peak or None
+
+
+def resident_peak(pid):
+    """VmHWM of a running process in MiB, or 0 once it has gone."""
+    try:
+        status = Path(f"/proc/{pid}/status").read_text()
+    except OSError:
+        return 0.0
+    found = re.search(r"^VmHWM:\s*(\d+)\s*kB", status, re.M)
+    return int(found[1]) / 1024.0 if found else 0.0
 
 
 def read_sweep(path, names, points, where):
@@ -280,7 +295,7 @@ def write(path, corner, arrays):
 
 
 def build_corner(library, corner, folder):
-    """Sweep, collect and store one corner; returns (path, seconds, ngspice peak MB, worker peak MB so far)."""
+    """Sweep, collect and store one corner; returns (path, seconds, ngspice peak MiB, worker peak MiB so far)."""
     folder = Path(folder)
     target = folder / f"{corner['name']}.npz"
     target.unlink(missing_ok=True)
@@ -306,7 +321,8 @@ def build(spec, names, folder, jobs=1, report=print):
             name = futures[future]
             path, seconds, peak, own = future.result()
             results[name] = (path, seconds, peak, own)
-            report(f"tables: corner {name}, ngspice {seconds:.1f} s and {peak:.0f} MB, worker {own:.0f} MB, {path}")
+            memory = "peak not read" if peak is None else f"{peak:.0f} MiB"
+            report(f"tables: corner {name}, ngspice {seconds:.1f} s and {memory}, worker {own:.0f} MiB, {path}")
     return results
 
 

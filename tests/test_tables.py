@@ -1,6 +1,7 @@
 import json
 import os
 import stat
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -343,6 +344,26 @@ def test_table_without_a_quantity_fails(tmp_path):
              vds=np.array([0.3]), vsb=np.array([0.0]))
     with pytest.raises(tables.TableError, match="not a readable table"):
         tables.load(path)
+
+
+# MEMORY
+def test_resident_peak_of_a_running_process():
+    assert tables.resident_peak(os.getpid()) > 1
+
+
+def test_resident_peak_of_a_process_that_has_gone():
+    process = subprocess.Popen(["true"])
+    process.wait()
+    assert tables.resident_peak(process.pid) == 0.0
+
+
+def test_peak_not_read_is_said(tmp_path, monkeypatch, small_grid, kit):
+    source = prepared(tmp_path)
+    fake_ngspice(tmp_path, monkeypatch, f"cp {source}/sweep_* .\n")
+    monkeypatch.setattr(tables, "resident_peak", lambda pid: 0.0)
+    lines = []
+    tables.build(spec_file.load(SPEC), ["tt"], tmp_path / "tables", report=lines.append)
+    assert "ngspice " in lines[0] and "and peak not read, worker" in lines[0]
 
 
 # COMMAND
