@@ -515,15 +515,6 @@ def following():
     return dataclasses.replace(design_file.load(ROOT / "designs" / "trig.toml"), name="trig_wired")
 
 
-@pytest.fixture
-def kit(monkeypatch, tmp_path):
-    path = tmp_path / "pdk" / first.LIBRARY
-    path.parent.mkdir(parents=True)
-    path.write_text("* kit\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return path
-
-
 def capacitors(deck):
     """Capacitor lines of a deck on the block's own nodes."""
     return sorted(line for line in deck.splitlines()[1:] if line[:1].upper() == "C" and "xdut." in line.lower())

@@ -44,15 +44,6 @@ def spec():
     return spec_file.load(SPEC)
 
 
-@pytest.fixture
-def kit(tmp_path, monkeypatch):
-    path = tmp_path / "pdk" / simulate.LIBRARY
-    path.parent.mkdir(parents=True)
-    path.write_text("* kit\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return path
-
-
 def fake_ngspice(tmp_path, monkeypatch, body, shell="/bin/sh"):
     folder = tmp_path / "bin"
     folder.mkdir()

@@ -12,15 +12,6 @@ CORNER = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27.0}
 
 
 @pytest.fixture
-def kit(tmp_path, monkeypatch):
-    path = tmp_path / "pdk" / simulate.LIBRARY
-    path.parent.mkdir(parents=True)
-    path.write_text("* kit\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return path
-
-
-@pytest.fixture
 def block(tmp_path):
     path = tmp_path / "block" / "trig.spice"
     path.parent.mkdir()
