@@ -31,6 +31,7 @@ def synthetic(scale_w=(1.0, 2.0), scale_l=(2.0, 1.0), threshold_vds=(0.45, 0.40)
     gm = np.gradient(current, VGS, axis=-1)
     data = {"id": current, "gm": gm, "gds": current * 0.05, "cgg": np.full(shape, 1e-15)}
     data["gm_id"] = gm / current
+    data["gm_gds"] = gm / data["gds"]
     data["id_w"] = current / np.array([1.0, 2.0])[:, None, None, None, None]
     data["ft"] = gm / (2 * np.pi * data["cgg"])
     axes = {"w": np.array([1.0, 2.0]), "l": np.array([0.5, 1.0]), "vds": np.array([0.3, 0.6]), "vsb": np.array([0.0, 0.2])}
@@ -128,6 +129,16 @@ def test_unknown_quantity_fails(device):
         device.at("gmx", w=1.0, l=0.5, vds=0.3, vgs=0.5)
 
 
+def test_summary_line(device):
+    table = tables.Table("synthetic", {"name": "tt"}, {"nfet_test": device})
+    ratio = device.gm_id_span((0, 0, 0, 0))[1] / 2
+    [line] = tables.summary(table, {"nfet_test": (1.0, 0.5)}, (ratio,), 0.3)
+    vgs = device.at("vgs", w=1.0, l=0.5, vds=0.3, gm_id=ratio)
+    assert line.startswith(f"tt nfet_test W 1 L 0.5 VDS 0.3: gm/ID {ratio:g} /V, VGS {vgs:.3f} V, ID/W ")
+    with pytest.raises(tables.TableError, match="l = 2 um lies outside"):
+        tables.summary(table, {"nfet_test": (1.0, 2.0)}, (ratio,), 0.3)
+
+
 # LARGEST AND LEAST
 @pytest.mark.parametrize("peak", [10, 40])
 def test_strongest_point_in_both_orders(device, peak):
@@ -192,15 +203,6 @@ def fake_ngspice(tmp_path, monkeypatch, body):
     script.write_text("#!/bin/sh\n" + body)
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-
-@pytest.fixture
-def kit(tmp_path, monkeypatch):
-    path = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    path.parent.mkdir(parents=True)
-    path.write_text("* kit\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return path
 
 
 def prepared(tmp_path, garble=None):

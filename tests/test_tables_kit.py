@@ -47,6 +47,29 @@ def run(folder, text):
     return output
 
 
+def measures(folder, text, names):
+    """The named 'name = number' lines of one run, each of them required."""
+    output = run(folder, text)
+    found = dict(re.findall(rf"^({'|'.join(names)})\s*=\s*(\S+)", output, re.M))
+    assert set(found) == set(names), output[-2000:]
+    return {name: float(value) for name, value in found.items()}
+
+
+def one_device(title, device, width, length, drain, source, bulk):
+    """Head of a deck of one device at tt, with its drain, source and bulk held by sources."""
+    corner = SPEC.corner("tt")
+    junctions = " ".join(f"{key}={value:.6g}" for key, value in tables.netlist.junctions(width, 1).items())
+    return [
+        f"{title} {device}",
+        f".lib {simulate.library()} {corner['process']}",
+        f".temp {corner['temp']:.6g}",
+        f"xdev d g s b sky130_fd_pr__{device} W={width:g} L={length:g} nf=1 {junctions}",
+        f"vd d 0 {drain:.6g}",
+        f"vs s 0 {source:.6g}",
+        f"vb b 0 {bulk:.6g}",
+    ]
+
+
 def terminals(device, vds, vsb, vgs):
     """Drain, gate and bulk voltages against a source at 0 V (NMOS) or at RAIL (PMOS)."""
     if tables.DEVICES[device].channel == "n":
@@ -108,18 +131,10 @@ def test_table_point_against_a_single_device(tmp_path, device):
 @pytest.mark.parametrize("device", list(POINTS))
 def test_ft_against_the_unity_current_gain(tmp_path, device):
     width, length, vds, vsb, vgs = POINTS[device]
-    corner = SPEC.corner("tt")
     source, drain, gate, bulk = terminals(device, vds, vsb, vgs)
-    junctions = " ".join(f"{key}={value:.6g}" for key, value in tables.netlist.junctions(width, 1).items())
     # The inductor holds the gate's bias and opens to the test current at every frequency of the sweep.
     text = "\n".join([
-        f"ft {device}",
-        f".lib {simulate.library()} {corner['process']}",
-        f".temp {corner['temp']:.6g}",
-        f"xdev d g s b sky130_fd_pr__{device} W={width:g} L={length:g} nf=1 {junctions}",
-        f"vd d 0 {drain:.6g}",
-        f"vs s 0 {source:.6g}",
-        f"vb b 0 {bulk:.6g}",
+        *one_device("ft", device, width, length, drain, source, bulk),
         f"vg bias 0 {gate:.6g}",
         "lbias bias g 1e6",
         "iin 0 g dc 0 ac 1",
@@ -131,18 +146,17 @@ def test_ft_against_the_unity_current_gain(tmp_path, device):
         ".endc",
         ".end",
     ]) + "\n"
-    output = run(tmp_path, text)
-    found = re.search(r"^unity\s*=\s*(\S+)", output, re.M)
-    assert found, output[-2000:]
-    unity = float(found[1])
+    unity = measures(tmp_path, text, ["unity"])["unity"]
 
     # The drain also takes the gate's charge through Cdg, so the current gain falls to one a little above fT.
     entry = table("tt").device(device)
     at = {"w": width, "l": length, "vds": vds, "vsb": vsb, "vgs": vgs}
     feedthrough = (entry.at("cdg", **at) - entry.at("cgdo", **at)) / entry.at("cgate", **at)
+    intrinsic = entry.at("gm", **at) / (2 * math.pi * entry.at("cgg", **at))
     print(
         f"{device} {at}: fT {entry.at('ft', **at) / 1e9:.4g} GHz, with Cdg/Cgg {feedthrough:.3f} "
-        f"{entry.at('ft', **at) / math.sqrt(1 - feedthrough**2) / 1e9:.4g} GHz, unity current gain {unity / 1e9:.4g} GHz"
+        f"{entry.at('ft', **at) / math.sqrt(1 - feedthrough**2) / 1e9:.4g} GHz, on the intrinsic cgg alone "
+        f"{intrinsic / 1e9:.4g} GHz, unity current gain {unity / 1e9:.4g} GHz"
     )
     assert entry.at("ft", **at) / math.sqrt(1 - feedthrough**2) == pytest.approx(unity, rel=0.02)
     assert entry.at("ft", **at) == pytest.approx(unity, rel=0.15)
@@ -166,6 +180,28 @@ def test_native_length_grid_holds_both_sides_of_its_bin_edge():
     edge = entry.at("id", w=4.0, l=0.6, vds=0.6, vgs=0.0)
     print(f"nfet_03v3_nvt W 4 at VGS 0: {below * 1e6:.3g} uA at L 0.595, {edge * 1e6:.3g} uA at L 0.6")
     assert below > 2 * edge
+
+
+@pytest.mark.parametrize("init, loads", [("set ngbehavior=hsa\n", True), ("", False)])
+def test_two_fingers_bin_by_finger_width_only_with_hsa(tmp_path, init, loads):
+    # W = 5.5 um in two fingers at L = 2 um falls in a bin whose Pclm is negative when binned by total width
+    text = "\n".join([
+        "pclm",
+        f".lib {simulate.library()} tt",
+        "xdev d d 0 0 sky130_fd_pr__nfet_01v8_lvt W=5.5 L=2 nf=2",
+        "vd d 0 0.6",
+        ".control",
+        "op",
+        "print i(vd)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (tmp_path / "deck.spice").write_text(text)
+    (tmp_path / ".spiceinit").write_text(init + "set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert ("i(vd) = " in output) == loads, output[-2000:]
+    assert ("Pclm" in output) != loads
 
 
 # PELGROM
@@ -219,10 +255,8 @@ def test_sensitivity_against_a_sweep_with_a_shifted_threshold(tmp_path, device):
         ".endc",
         ".end",
     ]) + "\n"
-    output = run(tmp_path, text)
-    found = dict(re.findall(r"^(before|after)\s*=\s*(\S+)", output, re.M))
-    assert set(found) == {"before", "after"}, output[-2000:]
-    moved = abs(float(found["after"]) - float(found["before"])) / 0.01
+    found = measures(tmp_path, text, ["before", "after"])
+    moved = abs(found["after"] - found["before"]) / 0.01
     stored = pelgrom()["devices"][device.name]["area"][0]["sensitivity"]
     print(f"{device.name} W {width:g} L {length:g} at {current:g} uA: Vgs per Vth {stored:.4f}, from the sweeps {moved:.4f}")
     assert stored == pytest.approx(moved, rel=0.03)
@@ -238,21 +272,13 @@ def test_interpolated_point_against_a_single_device(tmp_path, device):
         "nfet_03v3_nvt": (3.0, 0.75, 0.5, 0.3),
     }[device]
     ratio = 12.0
-    corner = SPEC.corner("tt")
     low = tables.DEVICES[device].vgs_from
     source, drain, _, bulk = terminals(device, vds, vsb, 0.0)
     sign = 1 if tables.DEVICES[device].channel == "n" else -1
-    junctions = " ".join(f"{key}={value:.6g}" for key, value in tables.netlist.junctions(width, 1).items())
     inner = f"@m.xdev.msky130_fd_pr__{device}"
     text = "\n".join([
-        f"fine {device}",
-        f".lib {simulate.library()} {corner['process']}",
-        f".temp {corner['temp']:.6g}",
-        f"xdev d g s b sky130_fd_pr__{device} W={width:g} L={length:g} nf=1 {junctions}",
-        f"vd d 0 {drain:.6g}",
-        f"vs s 0 {source:.6g}",
-        f"vb b 0 {bulk:.6g}",
-        f"vg g s 0",
+        *one_device("fine", device, width, length, drain, source, bulk),
+        "vg g s 0",
         ".control",
         f"save {inner}[id] {inner}[gm]",
         f"dc vg {sign * low:.6g} {sign * 1.2:.6g} {sign * 0.001:.6g}",
@@ -263,10 +289,8 @@ def test_interpolated_point_against_a_single_device(tmp_path, device):
         ".endc",
         ".end",
     ]) + "\n"
-    output = run(tmp_path, text)
-    found = dict(re.findall(r"^(gate|drain)\s*=\s*(\S+)", output, re.M))
-    assert set(found) == {"gate", "drain"}, output[-2000:]
-    gate, current = abs(float(found["gate"])), float(found["drain"])
+    found = measures(tmp_path, text, ["gate", "drain"])
+    gate, current = abs(found["gate"]), found["drain"]
 
     entry = table("tt").device(device)
     at = {"w": width, "l": length, "vds": vds, "vsb": vsb, "gm_id": ratio}
