@@ -137,9 +137,9 @@ def deck_text(device, corner, samples, library):
     if device.polarity < 0:
         lines.append(f"Vtop top 0 {_number(vdd)}")
 
-    # Every drain sits on the half-supply node and a current-controlled source servoes the gate until its
-    # device carries the set current. A diode connection would let DIBL feed the drawn Vth shift back into
-    # Vgs (the pfet reads 2 % lower), and a high-gain voltage loop on the gate trips gmin stepping.
+    # Every drain sits on the half-supply node and a current-controlled source sets the gate until its
+    # device carries the set current. A diode connection would move each drain with its drawn Vth shift,
+    # and a high-gain voltage loop on the gate trips gmin stepping.
     for area, (w, l, current) in enumerate(device.areas, 1):
         lines += ["", f"* AREA {area}: W {_number(w)} L {_number(l)} at {_number(current)} uA"]
         for sample in range(1, samples + 1):
