@@ -151,3 +151,8 @@ The Pelgrom runs took 6.9, 7.5 and 5.4 s per device. The worker's peak is the la
 that read the corner, which reads its sweep files and writes the table. ngspice's peak is read from its VmHWM while
 it runs. ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says, so every deck of ours sets
 `num_threads=1` in its .spiceinit, as the sign-off tool does in its own.
+
+The fresh-clone CI run on 5ee60ac, held to two cores with `taskset -c 0,1`, took 34.8 min in all. Of that the unit
+tests took 2.0 min, the cross-checks of tests/test_tables_kit.py 1.0 min, the sign-off spec step 19.2 min and the
+faults 10.5 min. That run still gave the table build one job per core of the machine (eight), which the next commit
+mended, so its table time is not quoted here.
