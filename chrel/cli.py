@@ -40,6 +40,8 @@ def _wiring(args):
         print(line)
     if figure is not None:
         print(f"signoff_wiring_ff = {figure:.3f}")
+    for line in wiring.coupling_table(found):
+        print(line)
     for line in wiring.excess(found):
         print(f"chrel: {line}", file=sys.stderr)
     return 1 if found.over else 0

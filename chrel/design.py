@@ -18,6 +18,7 @@ W_MIN = 0.42
 GRID = 0.005
 RATIO_TOLERANCE = 0.01
 TOP_KEYS = ("name", "topology", "bias", "device", "wiring")
+OPTIONAL_KEYS = ("coupling",)
 DEVICE_KEYS = ("model", "w", "l", "nf")
 REFERENCE = "MB"  # diode the bias currents are mirrored from
 
@@ -59,6 +60,7 @@ class Design:
     devices: dict
     source: str
     wiring: dict = field(default_factory=dict)  # net: fF
+    coupling: dict = field(default_factory=dict)  # (net, net) in the order of module.COUPLED: fF
 
     @property
     def module(self):
@@ -143,8 +145,37 @@ def _wiring(source, table, module, topology):
     return wiring
 
 
+def _coupling(source, table, module, topology):
+    where = f"{source}: coupling"
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: must be a table of net pairs such as \"C-E\"")
+    pairs = {frozenset(pair): pair for pair in module.COUPLED}
+    given = {}
+    for key, value in table.items():
+        nets = key.split("-")
+        if len(nets) != 2 or not all(nets):
+            raise DesignError(f"{where}: {key!r} must name two nets as \"C-E\"")
+        for net in nets:
+            if net not in module.WIRED:
+                raise DesignError(f"{where}: {key} names {net}, which is not a wired net of {topology}")
+        pair = pairs.get(frozenset(nets))
+        if pair is None:
+            raise DesignError(f"{where}: {key} is not a coupled pair of {topology}")
+        if pair in given:
+            raise DesignError(f"{where}: {key} gives the pair {'-'.join(pair)} a second time")
+        value = fields.number(DesignError, where, key, value)
+        if value < 0:
+            raise DesignError(f"{where}: {key} must be 0 fF or more, not {value:g}")
+        given[pair] = value
+
+    missing = [pair for pair in module.COUPLED if pair not in given]
+    if missing:
+        raise DesignError(f"{where}: missing pair {'-'.join(missing[0])}")
+    return {pair: given[pair] for pair in module.COUPLED}
+
+
 def parse(data, source="design"):
-    fields.table(DesignError, source, data, TOP_KEYS, TOP_KEYS)
+    fields.table(DesignError, source, data, TOP_KEYS, TOP_KEYS + OPTIONAL_KEYS)
     name = data["name"]
     if not isinstance(name, str) or not name.isidentifier():
         raise DesignError(f"{source}: name must be an identifier, not {name!r}")
@@ -153,6 +184,9 @@ def parse(data, source="design"):
         raise DesignError(f"{source}: unknown topology {topology!r}")
     module = TOPOLOGIES[topology]
     wiring = _wiring(source, data["wiring"], module, topology)
+
+    # an absent table is reported as its first missing pair
+    coupling = _coupling(source, data.get("coupling", {}), module, topology)
 
     bias_table = data["bias"]
     fields.table(DesignError, f"{source}: bias", bias_table, module.BIAS, module.BIAS)
@@ -176,7 +210,7 @@ def parse(data, source="design"):
         _check_ratio(source, label, bias[label], devices[num], devices[den])
     for label, mirror in module.CURRENTS.items():
         _check_current(source, label, bias[label], bias["ibias_ua"], devices[mirror], devices[REFERENCE])
-    return Design(name, topology, bias, devices, source, wiring)
+    return Design(name, topology, bias, devices, source, wiring, coupling)
 
 
 def load(path):

@@ -19,14 +19,14 @@ class WiringError(DesignError):
 
 @dataclass(frozen=True)
 class Net:
-    name: str
+    name: str  # a net, or a coupled pair as C-E
     allowance: float  # fF
     extracted: float  # fF
 
     @property
     def ratio(self):
         if self.allowance == 0:
-            return math.inf
+            return math.inf if self.extracted else 0.0
         return self.extracted / self.allowance
 
     @property
@@ -39,14 +39,19 @@ class Wiring:
     nets: tuple  # in the order of module.WIRED
     total: float  # fF, every capacitor once
     source: str
+    pairs: tuple = ()  # in the order of module.COUPLED
 
     @property
     def worst(self):
         return max(self.nets, key=lambda net: net.ratio)
 
     @property
+    def worst_pair(self):
+        return max(self.pairs, key=lambda pair: pair.ratio)
+
+    @property
     def over(self):
-        return [net for net in self.nets if net.over]
+        return [item for item in self.nets + self.pairs if item.over]
 
 
 def _printed(value):
@@ -105,7 +110,18 @@ def measure(design, path):
     if missing:
         raise WiringError(f"{path}: no capacitor on wired net {', '.join(missing)}")
     nets = tuple(Net(net, design.wiring[net], loads[net]) for net in design.module.WIRED)
-    return Wiring(nets, sum(value for _, value in found), str(path))
+    return Wiring(nets, sum(value for _, value in found), str(path), _pairs(design, found))
+
+
+def _pairs(design, found):
+    pairs = []
+    for pair in design.module.COUPLED:
+        name = "-".join(pair)
+        if pair not in design.coupling:
+            raise WiringError(f"{design.source}: no coupling allowance for {name}")
+        between = sum(value for ends, value in found if set(ends) == set(pair))
+        pairs.append(Net(name, design.coupling[pair], between))
+    return tuple(pairs)
 
 
 def signoff_total(path, name):
@@ -151,8 +167,29 @@ def table(wiring):
     return lines
 
 
+def coupling_table(wiring):
+    if not wiring.pairs:
+        return []
+    width = max(len("pair"), *(len(pair.name) for pair in wiring.pairs))
+    lines = [f"{'pair':<{width}}  {'allowance_fF':>12}  {'extracted_fF':>12}  {'ratio':>6}"]
+    for pair in wiring.pairs:
+        lines.append(
+            f"{pair.name:<{width}}  {pair.allowance:>12.{PLACES}f}  {pair.extracted:>12.{PLACES}f}  "
+            f"{_ratio(pair.ratio):>6}"
+        )
+    worst = wiring.worst_pair
+    lines.append(f"coupling_worst = {worst.name} {_ratio(worst.ratio)}")
+    return lines
+
+
 def excess(wiring):
-    return [
+    lines = [
         f"{net.name} has {net.extracted:.{PLACES}f} fF of wiring, over its {net.allowance:.{PLACES}f} fF allowance"
-        for net in wiring.over
+        for net in wiring.nets if net.over
     ]
+    lines += [
+        f"{pair.name} has {pair.extracted:.{PLACES}f} fF of coupling between its nets, over its "
+        f"{pair.allowance:.{PLACES}f} fF allowance"
+        for pair in wiring.pairs if pair.over
+    ]
+    return lines

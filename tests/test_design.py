@@ -29,6 +29,7 @@ def test_project_design_loads():
     assert list(loaded.devices) == list(ct3.TERMINALS)
     assert loaded.bias == {"ibias_ua": 2.0, "tail_ua": 20.0, "ih_ua": 1.0, "k": 2.0, "kp": 2.0}
     assert sorted(loaded.wiring) == sorted(ct3.WIRED)
+    assert loaded.coupling == {("C", "E"): 0.5, ("F", "G"): 0.5}
 
 
 def test_missing_field_fails():
@@ -180,6 +181,45 @@ def test_ct3_without_wiring_table_fails(valid):
     del valid["wiring"]
     with pytest.raises(design.DesignError, match="missing wiring"):
         design.parse(valid)
+
+
+# COUPLED PAIRS
+def test_coupled_nets_are_wired():
+    assert all(len(set(pair)) == 2 and set(pair) <= set(ct3.WIRED) for pair in ct3.COUPLED)
+
+
+def test_coupling_pair_in_either_order(valid):
+    valid["coupling"] = {"E-C": 0.25, "G-F": 0}
+    assert design.parse(valid).coupling == {("C", "E"): 0.25, ("F", "G"): 0.0}
+
+
+def test_design_keeps_its_positional_fields(valid):
+    loaded = design.parse(valid)
+    rebuilt = design.Design(loaded.name, loaded.topology, loaded.bias, loaded.devices, loaded.source, loaded.wiring)
+    assert rebuilt.coupling == {}
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda coupling: coupling.pop("F-G"), "coupling: missing pair F-G"),
+        (lambda coupling: coupling.update({"G-F": 1.0}), "G-F gives the pair F-G a second time"),
+        (lambda coupling: coupling.update({"C-C": 1.0}), "C-C is not a coupled pair of ct3"),
+        (lambda coupling: coupling.update({"C-E-F": 1.0}), "'C-E-F' must name two nets"),
+        (lambda coupling: coupling.update({"C-E": True}), "C-E must be a number"),
+        (lambda coupling: coupling.update({"C-E": float("inf")}), "C-E must be a number"),
+    ],
+)
+def test_bad_coupling_fails(valid, change, message):
+    change(valid["coupling"])
+    with pytest.raises(design.DesignError, match=re.escape(message)):
+        design.parse(valid, "case.toml")
+
+
+def test_ct3_without_coupling_table_fails(valid):
+    del valid["coupling"]
+    with pytest.raises(design.DesignError, match="^case.toml: coupling: missing pair C-E$"):
+        design.parse(valid, "case.toml")
 
 
 def test_ct3_bias_keys(valid):

@@ -1,4 +1,6 @@
+import dataclasses
 import json
+import math
 import tomllib
 from pathlib import Path
 
@@ -12,14 +14,18 @@ DESIGNS = Path(__file__).parents[1] / "designs"
 
 
 def _value(value):
+    if isinstance(value, float) and math.isnan(value):
+        return "nan"
     return json.dumps(value)
 
 
 def _write_design(folder, data):
     lines = [f"{key} = {_value(data[key])}" for key in ("name", "topology")]
-    for table in ("bias", "wiring"):
+    for table in ("bias", "wiring", "coupling"):
+        if table not in data:
+            continue
         lines.append(f"[{table}]")
-        lines += [f"{key} = {_value(value)}" for key, value in data[table].items()]
+        lines += [f"{json.dumps(key)} = {_value(value)}" for key, value in data[table].items()]
     for name, device in data["device"].items():
         lines.append(f"[device.{name}]")
         lines += [f"{key} = {_value(value)}" for key, value in device.items()]
@@ -30,9 +36,10 @@ def _write_design(folder, data):
 
 @pytest.fixture
 def folder(tmp_path):
-    def make(**allowances):
+    def make(coupling=None, **allowances):
         data = tomllib.loads((DESIGNS / "trig.toml").read_text())
         data["wiring"] = {net: 10.0 for net in ct3.WIRED} | allowances
+        data["coupling"] = {"-".join(pair): 10.0 for pair in ct3.COUPLED} | (coupling or {})
         return _write_design(tmp_path / "trig", data)
 
     return make
@@ -68,7 +75,7 @@ def test_table_follows_wired_order(capsys, folder):
     rows = out.splitlines()
     assert code == 0
     assert [row.split()[0] for row in rows[1 : 1 + len(ct3.WIRED)]] == list(ct3.WIRED)
-    assert rows[-1] == "wiring_total_ff = 13.000"
+    assert rows[2 + len(ct3.WIRED)] == "wiring_total_ff = 13.000"
 
 
 # ALLOWANCE
@@ -142,3 +149,117 @@ def test_bad_netlist_fails(capsys, folder, case, message):
     assert code == 2
     assert out == ""
     assert err.startswith("chrel: ")
+
+
+# COUPLING
+
+@pytest.mark.parametrize("case, pairs", [
+    ("wiring_coupling.spice", {"C-E": 0.5, "F-G": 0.4}),  # either order, plain and suffixed
+    ("wiring_base.spice", {"C-E": 0.0, "F-G": 1.0}),  # no capacitor between C and E is a measured zero
+])
+def test_coupling_sums(folder, case, pairs):
+    found = wiring.measure(design.load(folder() / "design.toml"), CASES / case)
+    assert {pair.name: pair.extracted for pair in found.pairs} == pytest.approx(pairs)
+
+
+def test_coupling_loads_both_nets_once(folder):
+    found = wiring.measure(design.load(folder() / "design.toml"), CASES / "wiring_coupling.spice")
+    measured = {net.name: net.extracted for net in found.nets}
+    assert {net: measured[net] for net in ("C", "E", "F", "G")} == pytest.approx(
+        {"C": 1.5, "E": 1.5, "F": 1.4, "G": 1.4}
+    )
+    assert found.total == pytest.approx(15.9)
+
+
+def test_coupling_table_follows_the_net_table(capsys, folder):
+    code, out, _ = _run(capsys, folder(), CASES / "wiring_coupling.spice")
+    rows = out.splitlines()
+    start = rows.index("wiring_total_ff = 15.900") + 1
+    assert code == 0
+    assert rows[start].split() == ["pair", "allowance_fF", "extracted_fF", "ratio"]
+    assert [row.split() for row in rows[start + 1 :]] == [
+        ["C-E", "10.00", "0.50", "0.050"],
+        ["F-G", "10.00", "0.40", "0.040"],
+        ["coupling_worst", "=", "C-E", "0.050"],
+    ]
+
+
+@pytest.mark.parametrize(
+    "coupling, code, message",
+    [
+        ({"C-E": 0.5}, 0, None),
+        ({"C-E": 0.49}, 1, "C-E has 0.50 fF of coupling"),
+        ({"C-E": 0.496}, 0, None),  # prints as 0.50
+        ({"F-G": 0.4}, 0, None),
+        ({"F-G": 0.39}, 1, "F-G has 0.40 fF of coupling"),
+    ],
+)
+def test_coupling_at_and_just_past(capsys, folder, coupling, code, message):
+    found, out, err = _run(capsys, folder(coupling), CASES / "wiring_coupling.spice")
+    assert found == code
+    assert "coupling_worst = " in out
+    if message:
+        assert err.startswith(f"chrel: {message}")
+        assert "over its" in err
+    else:
+        assert err == ""
+
+
+def test_zero_coupling_within_zero_allowance(capsys, folder):
+    code, out, err = _run(capsys, folder({"C-E": 0.0}), CASES / "wiring_base.spice")
+    assert code == 0
+    assert ["C-E", "0.00", "0.00", "0.000"] in [row.split() for row in out.splitlines()]
+    assert err == ""
+
+
+@pytest.mark.parametrize(
+    "coupling, worst",
+    [({"C-E": 1.0, "F-G": 0.5}, "F-G 0.800"), ({"C-E": 0.5, "F-G": 1.0}, "C-E 1.000")],
+)
+def test_worst_pair(capsys, folder, coupling, worst):
+    code, out, _ = _run(capsys, folder(coupling), CASES / "wiring_coupling.spice")
+    assert code == 0
+    assert out.splitlines()[-1] == f"coupling_worst = {worst}"
+
+
+@pytest.mark.parametrize(
+    "coupling, message",
+    [
+        ({"C-D": 1.0}, "coupling: C-D is not a coupled pair of ct3"),
+        ({"C-OUT": 1.0}, "coupling: C-OUT names OUT, which is not a wired net of ct3"),
+        ({"CE": 1.0}, "coupling: 'CE' must name two nets"),
+        ({"C-E": "0.5"}, "coupling: C-E must be a number, not '0.5'"),
+        ({"C-E": -0.01}, "coupling: C-E must be 0 fF or more"),
+        ({"F-G": math.nan}, "coupling: F-G must be a number, not nan"),
+        ({"E-C": 1.0}, "coupling: E-C gives the pair C-E a second time"),
+    ],
+)
+def test_bad_coupling_fails(capsys, folder, coupling, message):
+    path = folder(coupling) / "design.toml"
+    code, out, err = _run(capsys, path.parent, CASES / "wiring_coupling.spice")
+    assert code == 2
+    assert out == ""
+    assert err.startswith(f"chrel: {path}: {message}")
+
+
+def test_design_without_coupling_fails(capsys, tmp_path):
+    data = tomllib.loads((DESIGNS / "trig.toml").read_text())
+    del data["coupling"]
+    path = _write_design(tmp_path / "trig", data) / "design.toml"
+    code, out, err = _run(capsys, path.parent, CASES / "wiring_coupling.spice")
+    assert code == 2
+    assert out == ""
+    assert err == f"chrel: {path}: coupling: missing pair C-E\n"
+
+
+def test_design_object_without_coupling_fails(folder):
+    loaded = dataclasses.replace(design.load(folder() / "design.toml"), coupling={})
+    with pytest.raises(wiring.WiringError, match="no coupling allowance for C-E"):
+        wiring.measure(loaded, CASES / "wiring_coupling.spice")
+
+
+def test_netlist_missing_a_coupled_net_fails(capsys, folder):
+    code, out, err = _run(capsys, folder(), CASES / "wiring_missing_coupled_net.spice")
+    assert code == 2
+    assert out == ""
+    assert err.startswith("chrel: ") and err.rstrip().endswith("no capacitor on wired net E")

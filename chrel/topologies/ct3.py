@@ -55,6 +55,9 @@ CURRENTS = {"tail_ua": "M5", "ih_ua": "M6"}
 # internal nets that carry a wiring allowance in the design file
 WIRED = ("S", "A", "B", "N", "C", "D", "H", "E", "VCL", "X", "F", "G")
 
+# wired nets that swing against each other, whose coupling counts twice (Miller)
+COUPLED = (("C", "E"), ("F", "G"))
+
 CHANNEL = {
     "MB": "p", "M5": "p", "M1": "p", "M2": "p", "M7": "p", "M10": "p", "M11": "p", "M6": "p",
     "M12": "p", "M13": "p", "M22": "p", "M15": "p", "M17": "p", "M26": "p", "M28": "p",

@@ -24,6 +24,11 @@ X = 1.0
 F = 3.0
 G = 3.0
 
+# allowance for the coupling between nets that swing against each other, fF
+[coupling]
+"C-E" = 1.0
+"F-G" = 1.0
+
 [device.MB]
 model = "pfet_01v8_lvt"
 w = 4.0

@@ -73,6 +73,9 @@ doc/notes/benches.md gives every figure at every corner from the CI run it names
 | `python3 -m chrel wiring out/trig NETLIST [--report REPORT]` | out/trig/design.toml, an extracted netlist, signoff's report.json | the wiring of each internal net against the design's allowance; fails on a net over it |
 | `python3 -m chrel.first MEASURE --corner C [--design FILE] [--no-wiring]` | the design file (designs/trig.toml by default), specs/trigger.toml, benches/first | schematic-level runs under build/first, figures as `name = number` |
 
+`chrel wiring` also holds the capacitance between C and E, and between F and G, to the design's [coupling] table
+(fF per pair), because these nets swing against each other and a capacitor between them costs about twice its value.
+
 The runs of `chrel.first` add the design's [wiring] table (fF per internal net) as one capacitor to ground per net
 in the bench deck, never in the block netlist. `--no-wiring` leaves it out, and so does a run on an extracted netlist
 (`--netlist`), which carries its own.
