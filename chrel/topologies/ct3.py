@@ -24,7 +24,7 @@ TERMINALS = {
     "M22": ("VCL", "IBIAS", "VDD", "VDD"),
     "M23": ("VCL", "VCL", "X", "VSS"),
     "M24": ("X", "X", "VSS", "VSS"),
-    "M21": ("VDD", "VCL", "C", "VSS"),
+    "M21": ("A", "VCL", "C", "VSS"),  # clamp on C, fed from A so that its current leaves M8's sink
     "M14": ("E", "C", "VSS", "VSS"),
     "M15": ("E", "IBIAS", "VDD", "VDD"),
     "M16": ("F", "E", "VSS", "VSS"),
@@ -33,7 +33,7 @@ TERMINALS = {
     "M26": ("G", "F", "VDD", "VDD"),
     "M27": ("OUT", "G", "VSS", "VSS"),
     "M28": ("OUT", "G", "VDD", "VDD"),
-    "M30": ("VDD", "VCL", "C", "VSS"),  # standard-Vt clamp beside M21, off at the trip point
+    "M30": ("A", "VCL", "C", "VSS"),  # standard-Vt clamp beside M21, off at the trip point
     "M29": ("C", "N", "VSS", "VSS"),  # sink that centres the one-sided hysteresis
 }
 
