@@ -159,8 +159,7 @@ and in the budgets.
 Every run below is a transistor-level ngspice run of the hc-final schematic, without layout parasitics, made with
 ``python benches/review/drive.py hc-final MEASURE ...`` (written ``drive`` below) or
 ``python benches/explore/run.py``. The driver adds the line, range and power-up benches, gate-source shifts and
-ideal wiring capacitors to a copy of the block. The correlation in H1 was computed once from the runs mc_delay and
-mc_ramp with a scratch script that is not kept.
+ideal wiring capacitors to a copy of the block.
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +172,9 @@ mc_ramp with a scratch script that is not kept.
      - covering test or run
    * - H1
      - Delay under mismatch fails before any wiring. Over the 40 tt samples the 1 pe delay has a mean of 4.98 ns
-       and a maximum of 7.27 ns, with 6 samples over 6 ns (2 pe: 4 over). The delay follows the rising trip point
-       at about 0.25 ns per mV, so a 3 sigma offset of 11 mV costs about 2.8 ns.
+       and a maximum of 7.27 ns, with 6 samples over 6 ns (2 pe: 4 over). The delay follows the rising trip
+       point, 0.19 to 0.28 ns per mV on the drawn block (the plan's review of the decision core, D3), so a 3 sigma
+       offset of 11 mV costs 2 to 3 ns.
      - high
      - Leave room for the trip-point spread in the nominal delay, or shrink the offset. The delay model carries
        the offset spread (R12).
@@ -372,8 +372,8 @@ run carries the design file's wiring allowance.
        the 0.5 uA of M15. This sets the dead time.
      - low
      - Not changed. The dead time goes into the datasheet and the behavioural model.
-     - The falling edges of the five-corner delay runs on trig_next, read from their delay.dat files with a
-       scratch script that is not kept: 21.4 to 30.2 ns.
+     - None kept. The falling edges of the five-corner delay runs on trig_next were read once with a script that
+       was not kept, so their figures are left out. The dead time comes with the datasheet (chrel:views:datasheet).
    * - N10
      - The 4 pe pulse at 20 mV overdrive has no edge at sf, with B at 0.056 V at rest. It is a stretch case of
        delay_small.
@@ -395,9 +395,8 @@ run carries the design file's wiring allowance.
      - medium
      - Not fixed. The supply bench in signoff form must state the input of the worst state. The highest binding
        threshold (VTH 60 mV above the baseline, VIN on the baseline) reads 36.1 to 39.3 uA.
-     - The supply runs of trig_next (idd_farlow_ua) and a scratch copy of the supply deck with VTH at 0.41 V,
-       not kept. Open in
-       trig:spec:supply_current.
+     - The supply runs of trig_next (idd_farlow_ua). Later fixed by the clamp fed from A and the supply bench's
+       undershoot state (D2 below).
 
 In the failing cases, ``drive`` is ``python benches/review/drive.py ct3-g2 MEASURE ... WIRE`` with the candidate
 ct3-g2 of benches/explore/circuits.py, the sizing that went to review, and WIRE the allowance of the design file

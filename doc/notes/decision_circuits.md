@@ -112,9 +112,9 @@ window gives these figures.
 | kick_1pe_mv / kick_2pe_mv | 0.66 / 1.22 | 0.79 / 1.47 | 0.51 / 1.05 | 0.55 / 1.08 | 0.71 / 1.17 | |
 
 The supply bench also prints the state with VIN 100 mV below VTH, which the ramp reaches but the binding thresholds
-never do. It reads 39.6 to 40.9 uA, because the clamp then sources the whole sink current of M8. With VTH 60 mV
-above the baseline and VIN on the baseline, the highest binding threshold, a scratch copy of the supply deck (not
-kept) read 36.1 to 39.3 uA (fs) at the five corners. The kick figures are the delay bench's own, not the kickback bench's.
+never do. It reads 39.6 to 40.9 uA, because the clamp then sources the whole sink current of M8. The state with VTH
+60 mV above the baseline was read with a deck that was not kept, so its figures are left out here (the sign-off supply
+bench takes it since). The kick figures are the delay bench's own, not the kickback bench's.
 
 ### Mismatch over the 40 tt samples
 
@@ -564,7 +564,8 @@ Each attempt is `python benches/review/drive.py hc-final MEASURE --corners LIST 
 --tag TAG`, and the netlist stays in build/review/hc-final/TAG/block.spice. Delays are the larger of the 1 pe and
 2 pe figures at tt and ss unless other corners are named. Keepers means M25 and M26 of hc2, added with `--set`
 under the names MK1 and MK2. The screens v1 to v4 ran the delay, the cold 2 pe case, the supply crossings and the
-ramp under TAG-d, TAG-c, TAG-s1 to TAG-s3 and TAG-r. A few operating points were read with a scratch ngspice deck that is not kept.
+ramp under TAG-d, TAG-c, TAG-s1 to TAG-s3 and TAG-r. The operating points named in the
+last column were read with a deck that was not kept, so they are given without figures.
 
 | tag | change against hc-final | delay tt, ss (ns) | other figures | what limited it |
 |---|---|---|---|---|
@@ -580,10 +581,10 @@ ramp under TAG-d, TAG-c, TAG-s1 to TAG-s3 and TAG-r. A few operating points were
 | pm | PMOS mirror 1 / 1 nf 2, 1.3 / 1.15, 0.7 / 1 nf 2 | 6.28, 6.91; 6.79, 7.51; 6.47, 7.14 | systematic offset +1.2 to +2.6 mV | M11 runs at another Vds than M10 |
 | q5, q6 | D branch at ratio 1, PMOS 1:2 at 2.2 / 1 or 1.1 / 0.5 | 7.45, 8.08; 6.10, 6.55 | ramp not run | |
 | r2.2_1, r1.5_1, r1.5_0.7 | as q5 with PMOS 2.2 / 1, 1.5 / 1 or 1.5 / 0.7 and M6 1.67 um | 6.84, 7.55; 6.85, 7.56; 6.16, 6.67 | hysteresis 5.4 to 5.7 mV, offset +0.3 to +1.6 mV | delay |
-| k1 | keepers 0.42 / 2 from VCL | 6.03, 6.61 | cold 2 pe 10.47 ss, 9.01 sf, 6.67 tt | D still rises to 1.18 V at ss |
-| (op) | keepers with the gate on S | | B held at 0.34 to 0.36 V only | S lies too low |
+| k1 | keepers 0.42 / 2 from VCL | 6.03, 6.61 | cold 2 pe 10.47 ss, 9.01 sf, 6.67 tt | D still rises close to VDD at ss |
+| (op) | keepers with the gate on S | | B held only within a few mV of the baseline | S lies too low |
 | x2_cold1 | hc-final, 1 pe at -40 C | | 7.98 ns ss, 7.15 ns sf | cold ss is slow without starving |
-| v1 | M21 1.5 um, M17 lvt 4 / 0.35, keepers, tail 16 uA | 5.36, 5.91; sf 5.96, fs 5.63 | 42.76 uA at fs, 85 C, 1.26 V, hysteresis 2.95 mV at ff | E sags to 1.17 V at the raised clamp and the lvt M17 conducts 4.1 uA |
+| v1 | M21 1.5 um, M17 lvt 4 / 0.35, keepers, tail 16 uA | 5.36, 5.91; sf 5.96, fs 5.63 | 42.76 uA at fs, 85 C, 1.26 V, hysteresis 2.95 mV at ff | E sags at the raised clamp and the lvt M17 conducts |
 | v2 | M21 1.2 um, M6 2.8 um, keepers, tail 16 uA | 5.85, 6.29; sf 6.42 | 40.22 uA at ff, 85 C, 1.26 V | delay, supply |
 | v3 | D ratio 1, PMOS 1.5 / 0.7, M6 1.8 um, M21 1.2 um, M17 lvt, keepers | 5.58, 6.05; fs 6.33 | 39.76 uA at fs, 85 C, 1.26 V | fs delay |
 | v4 | as v3 with PMOS 1.3 / 0.6, M6 1.6 um, M17 4 / 0.15 | 5.56, 5.88; fs 6.32 | 37.4 uA at most, offset 15.05 mV (v4mc) | fs delay, offset |
