@@ -6,8 +6,14 @@ them. The decks are plain ngspice decks built from benches/trig by `python3 -m c
 recomputes the shaper and stops if it is off. `make check` builds them before the sign-off run.
 
 The figures below come from the CI run on commit 2720427 (a fresh clone, `bash .ci/run` with an empty HOME, held
-to two cores with `taskset -c 0,1`). They were read from that run's build/signoff/trig/report.json and from the run logs under build/signoff/trig/spec,
-with a scratch script that is not kept.
+to two cores with `taskset -c 0,1`). They were read from that run's build/signoff/trig/report.json and from the run
+logs under build/signoff/trig/spec, before benches/report.py existed. That script prints the same tables from a new
+sign-off run (`python3 benches/report.py` after `make signoff`). It expects the figures of the present decks, so it
+cannot print the tables of commit 2720427 again.
+
+On that commit each pulse started 10 ns after the operating point, the delay deck ran a third pulse for td_od30_ns,
+and the supply bench took OUT low with VIN on the baseline only. The present decks are described below, and their
+figures will come from the next sign-off run.
 
 ## Rows
 
@@ -84,6 +90,60 @@ scaled from the analytic shaper response so that one photoelectron peaks 40 mV a
 the delay deck's own stimulus reads 39.99 mV, 13 ns after the pulse starts
 (`test_delay_deck_pulse_peaks_at_one_photoelectron`).
 
+## Rest state of the pulse benches
+
+A block with hysteresis can rest high at an operating point taken with VIN just below VTH. Every pulse deck
+(delay, delay_small and kickback) therefore starts from a rest state in which OUT is low:
+
+| time | VTH pin | event |
+|---|---|---|
+| 0 | tied to its source by a 1 Ohm switch, at least 50 mV above VIN | operating point |
+| 2 to 3 ns | tied | VTH moves to its bench level |
+| 4 to 5 ns | the switch opens, the 10 kOhm alone | |
+| 30 ns | | the SiPM pulse starts, OUT must lie below 0.1 VDD |
+| 110 ns | | end of the run |
+
+The 50 mV lie beyond the largest offset (15 mV) and hysteresis (12 mV) that the specification allows. Where the
+bench level of VTH is already 50 mV or more above the baseline, it is also the rest level. OUT is read from the
+pulse on, and only when it was low at the pulse. A block that is high at the pulse has no delay, so the edge
+measure fails, and so does the run.
+
+The line deck takes the same rest state on the side of VIN that OUT should take: VTH 50 mV above VIN for the run
+with VIN 10 mV below VTH, and 50 mV below VIN for the run with VIN 10 mV above it. At 200 ns OUT must be low in
+the first run and high in the second, and its edges are counted from then on. The first supply step comes at
+300 ns.
+
+## Delay decks
+
+- The delay deck runs the 1 and 2 pe pulses 20 mV above VTH and prints td_od20_ns for each. Both gate the
+  delay_od20 rows, so the deck prints nothing else.
+- A failed measure voids the run it is in. Every case that can fail on a good design (1 pe at 5, 10 and 30 mV
+  above VTH, 4 pe at 20 and 50 mV) therefore sits in delay_small, whose may_fail list names all of them. A mismatch
+  sample whose rising trip lies above 10 mV has no edge at 10 mV of overdrive, for example.
+
+## Supply bench and the undershoot
+
+The shaper passes no DC, so the shaped pulse undershoots the baseline after its peak. At 2 pe, the largest pulse
+of the delay deck, the least value lies 22.1 mV below the 0.35 V baseline (vin_under = 0.3279 V, which
+`python3 -m chrel benches out/trig` writes into out/trig/benches/supply.spice). The supply bench takes these
+operating points at both ends of the binding VTH span (20 and 60 mV above the baseline):
+
+| VIN | OUT | printed |
+|---|---|---|
+| on the baseline | low | idd_baseline_ua, VTH 20 then 60 mV |
+| vin_under | low | idd_under_ua, VTH 20 then 60 mV |
+| 20 mV above VTH | high | |
+
+idd_low_ua is the largest of the four low-state currents, idd_high_ua the larger of the two high-state currents,
+and idd_ua, which the supply_current row reads, the larger of those two. The currents are printed only when OUT
+lies below 0.1 VDD in every low state and above 0.9 VDD in both high states.
+
+chrel benches computes vin_under from the analytic shaper response of chrel/shaper.py. It finds the least value
+of the response to a unit SiPM pulse on a 1 ns grid over 1 us, refines it with 10 ps steps within 1 ns of that
+point, and scales it by the 2 pe peak (80 mV) over the response's own peak. It stops when the response has no
+undershoot, or still falls at 1 us. tests/test_decks.py holds vin_under to a 0.1 ns sampling of the same response
+within 1 uV, and to an ngspice transient of the delay deck's own stimulus at 2 pe within 1 %.
+
 ## Bench choices
 
 - The ramp's largest time step is 250 ns. The latch flips within one step, so each trip point is resolved to one
@@ -97,18 +157,16 @@ the delay deck's own stimulus reads 39.99 mV, 13 ns after the pulse starts
 
 - The pulse benches step at 50 ps at most. The delays at tt are those of chrel.first's own deck on the same
   extracted netlist with a 20 ps step (6.80 and 6.82 ns), which is the second simulation of the delay figure.
-- td_od10_ns sits in delay_small and not in delay. A mismatch sample whose rising trip lies above 10 mV has no edge
-  at 10 mV of overdrive, so that measure can fail on a good design, and it must not share a deck with td_od20_ns.
-- The supply bench takes VTH at both ends of the binding span (20 and 60 mV above the baseline), with VIN on the
-  baseline for OUT low and 20 mV above VTH for OUT high. The low state draws more the further VIN lies below VTH,
-  so the top of the span sets the figure. With VTH 20 mV above the baseline alone the row would read 39.90 uA at fs,
-  from our earlier runs of the same extracted netlist (doc/notes/trig.md).
 - The ramp prints trip points only when OUT starts low, rises once on the way up and falls once on the way down.
-  The range and line decks print their counts only when OUT sits in the state meant at the start (and at VDD, for
-  range). A missing figure fails its row.
+  The range deck prints its counts only when OUT sits in the state meant at the start and at VDD, and the line deck
+  only when OUT sits in the state meant at 200 ns. A missing figure fails its row.
 - Every bench feeds VTH from an ideal source through 10 kOhm and draws the reference with an ideal 2 uA sink.
 - tests/test_decks.py runs every deck on ideal stand-in blocks whose figures are known, including cases just past
-  the deck's own levels and both orders where a deck picks the larger value.
+  the deck's own levels and both orders where a deck picks the larger value. The rest state is checked with
+  stand-ins that are high at rest, with a bistable stand-in whose operating point inside its hysteresis is the
+  high state, and, in the line deck, with a comparator that keeps the low state 10 mV above VTH. The bistable
+  stand-in in the delay and line decks, and the comparator, are also run with the rest distance cut to the bench
+  level, where the deck must print no figure.
 
 ## Trip-point cross-check
 
@@ -169,9 +227,11 @@ The spec step is the sum of its runs over two workers. Per run, on two cores:
 | kickback | 5 | 8.4 s | 0.7 min |
 | supply | 5 | 0.9 s | 0.1 min |
 
-One ramp sample took 14.2 s alone on the machine and 15 to 29 s in this run. The half_width_input fault runs the
-40-sample ramp again, which is most of the fault step. The same CI on all eight cores of this machine took 11.2 minutes on commit 53db0ee (tests 1.4, spec 4.6 and
-faults 5.1 minutes).
+One ramp sample took 14.2 s alone on the machine and 15 to 29 s in this run. Since that commit every pulse run lasts
+110 ns instead of 90 ns, and the delay deck runs two pulses instead of three, so these times will change.
+benches/report.py prints them for a new run, from the times of each run's command file and log. The half_width_input
+fault runs the 40-sample ramp again, which is most of the fault step. The same CI on all eight cores of this machine
+took 11.2 minutes on commit 53db0ee (tests 1.4, spec 4.6 and faults 5.1 minutes).
 
 The budget of the architecture gives 15 minutes to the signoff run of the laid-out block with its faults and
 2 x 8 minutes to the two further sizings. The laid-out block alone takes 33 minutes on two cores, and a further
