@@ -36,6 +36,8 @@ DELAY_SMALL_FIGURES = ("td_od5_ns", "td_od10_ns", "td_od30_ns", "td_4pe_od20_ns"
 SLOPE = 50e-6
 UNDER = 0.34
 PRINTED = 5e-6  # relative, half the last of the six digits that echo prints
+SWEPT = 0.01  # uA, of a sweep's largest current against the stand-in on the same grid
+BUMP_BELOW, BUMP_WIDTH = 1e-3, 0.2e-3  # of the supply stand-in's bump
 LOW_AT_LOW = {"idd_low_at_low": 30e-6, "idd_low_at_high": 25e-6, "idd_high_at_low": 5e-6, "idd_high_at_high": 8e-6}
 LOW_AT_HIGH = {"idd_low_at_low": 10e-6, "idd_low_at_high": 13e-6, "idd_high_at_low": 5e-6, "idd_high_at_high": 8e-6}
 
@@ -90,6 +92,13 @@ def cases(conditions):
         "supply_under_at_low_draws_most": ("supply", "supply", {**LOW_AT_LOW, "slope": SLOPE}),
         "supply_baseline_at_high_draws_most": ("supply", "supply", {**LOW_AT_HIGH, "slope": -SLOPE}),
         "supply_under_at_high_draws_most": ("supply", "supply", {**LOW_AT_HIGH, "slope": SLOPE}),
+        # a bump of current 1 mV below VTH, where only the sweep of VIN finds it
+        "supply_bump_at_low": ("supply", "supply", {**LOW_AT_HIGH, "bump_at_low": 8e-6, "bump_at_high": 2e-6}),
+        "supply_bump_at_high": ("supply", "supply", {**LOW_AT_HIGH, "bump_at_low": 2e-6, "bump_at_high": 8e-6}),
+        # the same bump where OUT stands at half the supply, which is no output state
+        "supply_bump_at_decision": ("supply", "supply", {
+            **LOW_AT_HIGH, "bump_at_low": 8e-6, "bump_at_high": 8e-6, "mid_width": 2e-3,
+        }),
         "supply_low_wrong_at_low": ("supply", "supply", {"low_at_low": 0.125, "idd_low_at_low": 10e-6}),
         "supply_low_wrong_at_high": ("supply", "supply", {"low_at_high": 0.125, "idd_low_at_low": 10e-6}),
         "supply_under_wrong_at_low": ("supply", "supply", {
@@ -325,7 +334,44 @@ def test_supply_low_current_is_that_of_the_largest_low_state(runs, conditions, n
     assert found["idd_baseline_ua"] == [pytest.approx(currents[index], rel=PRINTED) for index in (0, 2)]
     assert found["idd_under_ua"] == [pytest.approx(currents[index], rel=PRINTED) for index in (1, 3)]
     assert found["idd_low_ua"] == [pytest.approx(currents[most], rel=PRINTED)]
-    assert found["idd_ua"] == [pytest.approx(currents[most], rel=PRINTED)]
+    swept = [swept_most(conditions, values, end) for end in ("low", "high")]
+    assert found["idd_sweep_ua"] == [pytest.approx(value, abs=SWEPT) for value in swept]
+    assert found["idd_ua"] == [pytest.approx(max(currents[most], *swept), abs=SWEPT)]
+
+
+def swept_most(conditions, values, end):
+    """Largest stand-in current, uA, on the grid of the bench's VIN sweep at one end of the VTH span."""
+    vth = conditions[f"vth_{end}"]
+    step = conditions["sweep_step"]
+    top = vth + conditions["overdrive_high"]
+    most = 0
+    for index in range(int((top - conditions["vin_under"]) / step) + 1):
+        vin = conditions["vin_under"] + index * step
+        if vin > vth:
+            current = values.get(f"idd_high_at_{end}", 0)
+        else:
+            bump = values.get(f"bump_at_{end}", 0) * math.exp(-((vth - vin - BUMP_BELOW) / BUMP_WIDTH) ** 2)
+            current = values.get(f"idd_low_at_{end}", 0) + values.get("slope", 0) * (vth - vin) + bump
+        most = max(most, current)
+    return most * 1e6
+
+
+# The bump lies 1 mV below VTH, inside the low state, where no fixed state of the bench reaches.
+@pytest.mark.parametrize("name, end", [("supply_bump_at_low", "low"), ("supply_bump_at_high", "high")])
+def test_supply_sweep_finds_the_largest_current_below_the_trip(runs, conditions, name, end):
+    values = cases(conditions)[name][2]
+    found = figures(runs, name)
+    swept = [swept_most(conditions, values, side) for side in ("low", "high")]
+    assert swept[("low", "high").index(end)] > max(found["idd_low_ua"] + found["idd_high_ua"]) + 4
+    assert found["idd_sweep_ua"] == [pytest.approx(value, abs=SWEPT) for value in swept]
+    assert found["idd_ua"] == [pytest.approx(max(swept), abs=SWEPT)]
+
+
+def test_supply_sweep_leaves_out_points_without_an_output_state(runs):
+    found = figures(runs, "supply_bump_at_decision")
+    plain = max(LOW_AT_HIGH.values()) * 1e6
+    assert found["idd_sweep_ua"] == [pytest.approx(10, abs=SWEPT), pytest.approx(plain, abs=SWEPT)]
+    assert found["idd_ua"] == [pytest.approx(plain, abs=SWEPT)]
 
 
 def test_supply_out_levels_just_inside(runs):
@@ -349,7 +395,7 @@ def test_supply_out_in_the_wrong_state_prints_no_current(runs, conditions, name,
     assert conditions["vin_under"] < UNDER < conditions["vbase"]
     found = figures(runs, name)
     assert found[figure] == [pytest.approx(level) for level in levels]
-    assert not {"idd_baseline_ua", "idd_under_ua", "idd_low_ua", "idd_high_ua", "idd_ua"} & set(found)
+    assert not {"idd_baseline_ua", "idd_under_ua", "idd_low_ua", "idd_high_ua", "idd_sweep_ua", "idd_ua"} & set(found)
 
 
 # UNDERSHOOT OF THE SUPPLY BENCH

@@ -1,4 +1,4 @@
-trig supply: current from VDD with OUT low and high, VTH at both ends of the binding span, VIN down to the 2 pe undershoot
+trig supply: current from VDD with OUT low and high, VTH at both ends of the binding span, VIN down to the 2 pe undershoot and swept over the range
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -23,6 +23,7 @@ Cload out 0 {cload}
 .csparam high_high={vth_high + overdrive_high}
 .csparam out_max_low={0.1*vdd}
 .csparam out_min_high={0.9*vdd}
+.csparam sweep_step={sweep_step}
 
 .control
 * Each op makes a new plot, so the figures are kept in shell variables. The levels are altered to
@@ -69,6 +70,29 @@ let level = v(out)
 set high_2 = "$&idd"
 set out_high_2 = "$&level"
 
+* VIN SWEPT UP AND DOWN OVER THE RANGE
+* Each DC point starts from the one before. Only points with OUT in either state count, so the decision
+* point itself is left out, but the low state just below the rising trip, where E has begun to fall and
+* the second inverter conducts, is taken.
+alter vth dc = vth_low
+dc vin $&vin_under $&high_low $&sweep_step
+let idd = -i(vdd)*1e6*((v(out) lt out_max_low) + (v(out) gt out_min_high))
+let most = vecmax(idd)
+set up_1 = "$&most"
+dc vin $&high_low $&vin_under -$&sweep_step
+let idd = -i(vdd)*1e6*((v(out) lt out_max_low) + (v(out) gt out_min_high))
+let most = vecmax(idd)
+set down_1 = "$&most"
+alter vth dc = vth_high
+dc vin $&vin_under $&high_high $&sweep_step
+let idd = -i(vdd)*1e6*((v(out) lt out_max_low) + (v(out) gt out_min_high))
+let most = vecmax(idd)
+set up_2 = "$&most"
+dc vin $&high_high $&vin_under -$&sweep_step
+let idd = -i(vdd)*1e6*((v(out) lt out_max_low) + (v(out) gt out_min_high))
+let most = vecmax(idd)
+set down_2 = "$&most"
+
 * OUTPUT STATES
 echo "out_low_v = $out_low_1"
 echo "out_low_v = $out_low_2"
@@ -103,9 +127,24 @@ if good eq 1
   if $high_2 gt idd_high
     let idd_high = $high_2
   end
+  let sweep_1 = $up_1
+  if $down_1 gt sweep_1
+    let sweep_1 = $down_1
+  end
+  let sweep_2 = $up_2
+  if $down_2 gt sweep_2
+    let sweep_2 = $down_2
+  end
+  let idd_sweep = sweep_1
+  if sweep_2 gt idd_sweep
+    let idd_sweep = sweep_2
+  end
   let idd = idd_low
-  if idd_high gt idd_low
+  if idd_high gt idd
     let idd = idd_high
+  end
+  if idd_sweep gt idd
+    let idd = idd_sweep
   end
   echo "idd_baseline_ua = $low_1"
   echo "idd_baseline_ua = $low_3"
@@ -113,6 +152,8 @@ if good eq 1
   echo "idd_under_ua = $low_4"
   echo "idd_low_ua = $&idd_low"
   echo "idd_high_ua = $&idd_high"
+  echo "idd_sweep_ua = $&sweep_1"
+  echo "idd_sweep_ua = $&sweep_2"
   echo "idd_ua = $&idd"
 end
 .endc

@@ -48,11 +48,11 @@ gain and stops when any differs from the stated value by more than 0.1 %.
 
 | bench | stimulus | figures |
 |---|---|---|
-| delay | 1 and 2 pe pulses 20 mV above VTH, 1 pe 30 mV above | td_od20_ns (both pulses), td_od30_ns |
-| delay_small | 1 pe 5 and 10 mV above VTH, 4 pe 20 and 50 mV above | td_od5_ns, td_od10_ns, td_4pe_od20_ns, td_4pe_od50_ns, each allowed to fail |
+| delay | 1 and 2 pe pulses 20 mV above VTH, from a rest with OUT low | td_od20_ns (both pulses) |
+| delay_small | 1 pe 5, 10 and 30 mV above VTH, 4 pe 20 and 50 mV above | td_od5_ns, td_od10_ns, td_od30_ns, td_4pe_od20_ns, td_4pe_od50_ns, each allowed to fail |
 | kickback | 2 pe pulse 20 mV above VTH | kick_mv |
 | ramp | VIN from VTH - 100 mV to VTH + 100 mV and back at 0.5 mV/us, VTH 40 mV above the baseline | offset_mv, hyst_mv, trip_up_mv, trip_down_mv |
-| supply | DC, VTH 20 and 60 mV above the baseline, OUT low (VIN on the baseline) and high (VIN 20 mV above VTH) | idd_ua, idd_low_ua, idd_high_ua |
+| supply | DC, VTH 20 and 60 mV above the baseline, OUT low (VIN on the baseline and at the 2 pe undershoot) and high (VIN 20 mV above VTH), and VIN swept up and down from the undershoot to VTH + 20 mV | idd_ua, idd_low_ua, idd_high_ua, idd_sweep_ua |
 | line | VDD steps of 60 mV in 1 ns, VIN 10 mV below and above VTH | line_flips |
 | range | VIN from 0 V to VDD and back, VTH 20 and 60 mV above the baseline | range_flips, each way |
 | trips | DC sweeps of VIN up and down, and up at VDD -/+ 60 mV | dc_trip_up_mv, dc_trip_down_mv, line_shift_mv |

@@ -134,9 +134,18 @@ operating points at both ends of the binding VTH span (20 and 60 mV above the ba
 | vin_under | low | idd_under_ua, VTH 20 then 60 mV |
 | 20 mV above VTH | high | |
 
+The fixed states miss the low state just below the rising trip. There C has risen towards the trip of the first
+inverter, E has begun to fall, and the second inverter (M16 and M17) conducts, so the block draws more than at any
+fixed state. The bench therefore also sweeps VIN from vin_under to 20 mV above VTH and back in 0.02 mV steps, at
+both ends of the VTH span. Each DC point starts from the one before, so the up sweep follows the low state to the
+rising trip. Only points with OUT below 0.1 VDD or above 0.9 VDD count, so the decision point itself is left out.
+idd_sweep_ua gives the largest current of each VTH end.
+
 idd_low_ua is the largest of the four low-state currents, idd_high_ua the larger of the two high-state currents,
-and idd_ua, which the supply_current row reads, the larger of those two. The currents are printed only when OUT
-lies below 0.1 VDD in every low state and above 0.9 VDD in both high states.
+and idd_ua, which the supply_current row reads, the largest of those and of the sweeps. The currents are printed
+only when OUT lies below 0.1 VDD in every low state and above 0.9 VDD in both high states. The stand-in tests put a
+bump of current 1 mV below VTH, which only the sweep finds, at either end of the span, and the same bump where OUT
+stands at half the supply, which the sweep leaves out.
 
 chrel benches computes vin_under from the analytic shaper response of chrel/shaper.py. It finds the least value
 of the response to a unit SiPM pulse on a 1 ns grid over 1 us, refines it with 10 ps steps within 1 ns of that
