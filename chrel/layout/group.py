@@ -60,7 +60,8 @@ def _reach(members, direction):
 class Group:
     """Rows stacked in one frame; add_ring then draws the tap ring on the frame."""
 
-    def __init__(self, name, rows, channel, rail, sides=None, flip_first=False, own_well=False):
+    def __init__(self, name, rows, channel, rail, sides=None, flip_first=False, own_well=False, flips=None,
+                 shifts=None):
         if not rows:
             raise LayoutError(f"{name}: a group needs at least one row")
         if channel not in RING_KIND:
@@ -74,6 +75,11 @@ class Group:
         self.rail = rail
         self.sides = sides or {}
         self.flip_first = flip_first
+        # each row mirrored or not, in place of the alternation, and moved along x
+        self.flips = flips or [(index % 2 == 1) != flip_first for index in range(len(rows))]
+        self.shifts = shifts or [0] * len(rows)
+        if len(self.flips) != len(rows) or len(self.shifts) != len(rows):
+            raise LayoutError(f"{name}: one flip and one shift for each row")
         self.own_well = own_well  # never merged with a neighbouring well on the same net
         self.drawing = Drawing(name)
         self.ring = None
@@ -89,7 +95,7 @@ class Group:
         self.bars = []
         floor = None
         for index, row in enumerate(self.rows):
-            base = db.Trans(0, (index % 2 == 1) != self.flip_first, 0, 0)
+            base = db.Trans(self.shifts[index], 0) * db.Trans(0, self.flips[index], 0, 0)
             if not self.placed:
                 trans = db.Trans(0, -row.drawing.extent().transformed(base).bottom) * base
                 floor = _reach([(row, trans)], -1)
@@ -165,6 +171,11 @@ class Group:
                 if not run.empty():
                     drawing.rect("lvtn", run.enlarged(tech.LVTN_GATE, tech.LVTN_GATE))
                     run = db.Box()
+        # a row of both flavours marks its low-threshold islands one by one
+        for row, trans, _ in self.placed:
+            if row.lvt is None:
+                for box in row.lvt_boxes():
+                    drawing.rect("lvtn", box.transformed(trans).enlarged(tech.LVTN_GATE, tech.LVTN_GATE))
         if self.channel == "p":
             drawing.rect("nwell", self.frame.enlarged(tech.NWELL_TAP, tech.NWELL_TAP))
 
@@ -173,9 +184,12 @@ class Group:
         self.ports = []
         for row, trans, _ in self.placed:
             for track in row.tracks:
+                if track.net in row.internal:
+                    continue
                 y = trans.trans(db.Point(0, track.y)).y
                 side = self.sides.get(track.net, "left")
-                left, right = track.left, track.right
+                left = trans.trans(db.Point(track.left, 0)).x
+                right = trans.trans(db.Point(track.right, 0)).x
                 if side == "left":
                     left, edge = self.frame.left - OVERHANG, self.frame.left
                 else:
@@ -184,7 +198,7 @@ class Group:
                 self.drawing.box("met2", left, y - half, right, y + half)
                 self.ports.append(Port(track.net, y, side, edge))
 
-    def add_ring(self):
+    def add_ring(self, open_side=None):
         """Draws the guard ring on the frame, with vias where the rail's tracks cross it.
 
         Where no row has a track on the ring's net, a short met2 stub on the
@@ -193,7 +207,8 @@ class Group:
         vias = [(ring.side_centre(self.frame, port.side), port.y) for port in self.ports if port.net == self.rail]
         if not vias:
             vias.append(self._stub())
-        self.ring = ring.guard_ring(f"{self.name}_ring", self.inner, RING_KIND[self.channel], vias, self.bars)
+        self.ring = ring.guard_ring(f"{self.name}_ring", self.inner, RING_KIND[self.channel], vias, self.bars,
+                                    open_side)
         self.drawing.place(self.ring)
         return self.ring
 

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from chrel.layout import tech
 from chrel.layout.draw import Drawing, LayoutError, spread, via1
 
@@ -106,7 +108,7 @@ class Row:
     tracks laid over the diffusion, one track for each net of the row.
     """
 
-    def __init__(self, name, islands, rail, channel, lvt, quiet=None):
+    def __init__(self, name, islands, rail, channel, lvt, quiet=None, order=None, taps=None):
         if not islands:
             raise LayoutError(f"{name}: a row needs at least one island")
         self.name = name
@@ -115,6 +117,9 @@ class Row:
         self.channel = channel
         self.lvt = lvt
         self.quiet = quiet  # gate nets that need no shield; None shields every pair
+        self.order = order  # strip tracks from the diffusion outwards, where given
+        self.taps = taps or {}  # net: x of further vias on its strip track
+        self.internal = set()  # nets whose tracks stay inside the row
         self.drawing = Drawing(name)
         self.fingers = []  # (device, left, right, island index)
         self.tracks = []
@@ -128,6 +133,15 @@ class Row:
         strips = _ordered(net for island in self.islands for net in island.strips if net != self.rail)
         # the rail runs between the first two signals, which then couple less
         strips = strips[:1] + [self.rail] + strips[1:]
+        shields = []
+        if self.order is not None:
+            # the rail may stand more than once; its first track takes the straps, the others shield
+            if sorted(set(self.order)) != sorted(strips) or any(
+                    self.order.count(net) > 1 for net in self.order if net != self.rail):
+                raise LayoutError(f"{self.name}: track order {self.order} is not the row's strip nets {strips}")
+            first = self.order.index(self.rail)
+            shields = [index for index, net in enumerate(self.order) if net == self.rail and index != first]
+            strips = list(self.order)
         self.gate_y, self.shield_y = {}, []
         y = GATE_TRACK
         for index, net in enumerate(self._gate_order(gates)):
@@ -138,7 +152,10 @@ class Row:
                     self.shield_y.append(y)
                 y -= tech.TRACK_PITCH
             self.gate_y[net] = y
-        self.strip_y = {net: SD_TRACK + index * tech.TRACK_PITCH for index, net in enumerate(strips)}
+        self.strip_y = {}
+        for index, net in enumerate(strips):
+            self.strip_y.setdefault(net, SD_TRACK + index * tech.TRACK_PITCH)
+        self.strip_shields = [SD_TRACK + index * tech.TRACK_PITCH for index in shields]
 
     def _gate_order(self, gates):
         """Quiet gate nets between the switching ones, so that fewer shields are needed."""
@@ -169,11 +186,19 @@ class Row:
             x = self._island(index, island, x, inner, outer)
         self.width = x
         self._npc()
+        for net, xs in self.taps.items():
+            for x in xs:
+                self._via(net, x, self.strip_y[net])
         for (net, y), xs in self._vias.items():
             left = min(xs) - tech.VIA_REACH
             right = max(xs) + tech.VIA_REACH
             self.drawing.box("met2", left, y - HALF_WIRE, right, y + HALF_WIRE)
             self.tracks.append(Track(net, y, left, right))
+
+        # RAIL SHIELDS BETWEEN STRIP TRACKS, ACROSS THE ROW
+        for y in self.strip_shields:
+            self.drawing.box("met2", 0, y - HALF_WIRE, self.width, y + HALF_WIRE)
+            self.tracks.append(Track(self.rail, y, 0, self.width))
 
         # RAIL SHIELDS BETWEEN GATE TRACKS
         gate_tracks = [track for track in self.tracks if track.y in self.gate_y.values()]
@@ -297,6 +322,11 @@ class Row:
         self.drawing.box("npc", left, NPC_BOTTOM, right, NPC_TOP)
 
     # QUERIES
+    def gates(self):
+        """Each finger as (device, gate box), dummies as None."""
+        for device, left, right, index in self.fingers:
+            yield device, db.Box(left, 0, right, self.islands[index].width)
+
     def devices(self):
         """Finger count of each real device in the row."""
         counts = {}

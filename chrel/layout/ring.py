@@ -9,21 +9,27 @@ from chrel.layout.draw import Drawing, LayoutError, spread, via1
 KINDS = {"ntap": "nsdm", "ptap": "psdm"}
 
 
-def _frame(drawing, layer, outer, width, inset=0):
-    """Four boxes of one layer forming a closed loop inset into outer."""
+def _frame(drawing, layer, outer, width, inset=0, open_side=None):
+    """Four boxes of one layer forming a closed loop inset into outer, less the open side."""
     left, bottom = outer.left + inset, outer.bottom + inset
     right, top = outer.right - inset, outer.top - inset
-    drawing.box(layer, left, bottom, right, bottom + width)
-    drawing.box(layer, left, top - width, right, top)
-    drawing.box(layer, left, bottom + width, left + width, top - width)
-    drawing.box(layer, right - width, bottom + width, right, top - width)
+    if open_side != "bottom":
+        drawing.box(layer, left, bottom, right, bottom + width)
+    if open_side != "top":
+        drawing.box(layer, left, top - width, right, top)
+    # the sides run on to the open edge, so that its corners stay covered
+    low = bottom if open_side == "bottom" else bottom + width
+    high = top if open_side == "top" else top - width
+    drawing.box(layer, left, low, left + width, high)
+    drawing.box(layer, right - width, low, right, high)
 
 
-def guard_ring(name, inner, kind, vias=(), bars=()):
+def guard_ring(name, inner, kind, vias=(), bars=(), open_side=None):
     """Tap ring around the box inner, strapped on li1 and met1, with via1 cuts at vias.
 
     bars are (bottom, top) of tap bars across the ring, which keep tall groups
-    within the latch-up distance of a tap.
+    within the latch-up distance of a tap. The met1 strap leaves out open_side
+    (top or bottom), where met1 wiring crosses the ring; the tap and li1 stay closed.
     """
     if kind not in KINDS:
         raise LayoutError(f"{name}: unknown ring kind {kind}")
@@ -41,8 +47,8 @@ def guard_ring(name, inner, kind, vias=(), bars=()):
     _frame(drawing, "li", outer, cut, inset)
 
     metal_inset = (width - tech.WIRE) // 2
-    _cuts(drawing, "mcon", outer, inner, inset, metal_inset + tech.M1_MCON_END, tech.MCON_SPACE)
-    _frame(drawing, "met1", outer, tech.WIRE, metal_inset)
+    _cuts(drawing, "mcon", outer, inner, inset, metal_inset + tech.M1_MCON_END, tech.MCON_SPACE, open_side)
+    _frame(drawing, "met1", outer, tech.WIRE, metal_inset, open_side)
 
     for bottom, top in bars:
         if not inner.bottom < bottom < top < inner.top:
@@ -74,12 +80,14 @@ def side_centre(outer, side):
     return outer.left + half if side == "left" else outer.right - half
 
 
-def _cuts(drawing, layer, outer, inner, inset, along, space):
-    """Contacts on all four sides of a ring, inset from its outer edge."""
+def _cuts(drawing, layer, outer, inner, inset, along, space, open_side=None):
+    """Contacts on the sides of a ring, inset from its outer edge."""
     cut = tech.CONTACT
     for x in spread(outer.left + along, outer.right - along, cut, space):
-        drawing.box(layer, x, outer.bottom + inset, x + cut, outer.bottom + inset + cut)
-        drawing.box(layer, x, outer.top - inset - cut, x + cut, outer.top - inset)
+        if open_side != "bottom":
+            drawing.box(layer, x, outer.bottom + inset, x + cut, outer.bottom + inset + cut)
+        if open_side != "top":
+            drawing.box(layer, x, outer.top - inset - cut, x + cut, outer.top - inset)
     for y in spread(inner.bottom + space - inset, inner.top - space + inset, cut, space):
         drawing.box(layer, outer.left + inset, y, outer.left + inset + cut, y + cut)
         drawing.box(layer, outer.right - inset - cut, y, outer.right - inset, y + cut)

@@ -64,7 +64,9 @@ IMPLANT_DIFF = 125
 IMPLANT_MIN = 380  # width and spacing
 LVTN_GATE = 180
 LVTN_MIN = 380  # width and spacing
+LVTN_PDIFF = 235  # lvtn to the source and drain of a pfet of the other threshold
 VT_ROW_SPACE = 600  # diffusion gap between rows of different threshold
+VT_ISLAND_SPACE = 415  # diffusion gap between islands of different threshold in one row
 
 # LOCAL INTERCONNECT
 LI_WIDTH = 170
