@@ -7,7 +7,7 @@ import pytest
 
 from chrel import cli
 from chrel import design as design_file
-from chrel.layout import floorplan, mos, pair, tech
+from chrel.layout import core, floorplan, mos, pair, ring, tech
 from chrel.layout.draw import LayoutError
 from chrel.layout.group import Group
 
@@ -108,8 +108,7 @@ def gate_boxes(block):
     found = []
     for group, group_trans in block.placed:
         for row, row_trans, _ in group.placed:
-            for device, left, right, index in row.fingers:
-                box = db.Box(left, 0, right, row.islands[index].width)
+            for device, box in row.gates():
                 found.append((device, box.transformed(group_trans * row_trans)))
     return found
 
@@ -503,20 +502,34 @@ def test_pair_ring_reaches_vdd_through_its_stub(block, drawn, trig):
     assert ring_net != nets.at("met2", source.x + trans.disp.x, source.y + trans.disp.y)
 
 
-def test_pair_well_keeps_its_space_from_the_bias_well(trig, monkeypatch):
-    block = floorplan.Block(trig)
+def test_pair_well_keeps_its_space_from_the_bias_well(block):
     placed = {group.name.rsplit("_", 1)[1]: (group, trans) for group, trans in block.placed}
-    (below, low), (above, high) = placed["pair"], placed["bias"]
-    assert below.rail == above.rail == "VDD"
-    gap = above.envelope().transformed(high).bottom - below.envelope().transformed(low).top
-    assert gap == tech.NWELL_SPACE
-    monkeypatch.setattr(below, "own_well", False)
-    shift = floorplan.Block._gap(below, above, low.disp.y)
-    assert above.envelope().bottom + shift == below.envelope().transformed(low).top
+    (left, low), (right, high) = placed["pair"], placed["bias"]
+    assert left.rail == right.rail == "VDD" and left.own_well
+    pair_well = left.envelope().transformed(low)
+    bias_well = right.envelope().transformed(high)
+    assert bias_well.left - pair_well.right == tech.NWELL_SPACE
+    assert bias_well.bottom < pair_well.top and pair_well.bottom < bias_well.top
+
+
+def test_s_joins_the_pair_and_the_bias_between_their_wells(block, drawn, trig):
+    layout, _ = drawn
+    nets = Nets(layout, layout.cell(trig.name))
+    placed = {group.name.rsplit("_", 1)[1]: (group, trans) for group, trans in block.placed}
+    segment = next(box for net, box in block.channels if net == "S")
+    wells = {name: group.envelope().transformed(trans) for name, (group, trans) in placed.items()}
+    assert wells["pair"].right < segment.left and segment.right < wells["bias"].left
+    lane = nets.at("met1", segment.center().x, segment.center().y)
+    for name in ("pair", "bias"):
+        group, trans = placed[name]
+        ports = [port for port in group.ports if port.net == "S"]
+        assert ports, name
+        for port in ports:
+            assert nets.at("met2", port.x + trans.disp.x, port.y + trans.disp.y) == lane
 
 
 def test_every_diffusion_lies_within_the_latchup_distance_of_a_tap(trig, tmp_path):
-    tall = resized(trig, **{name: {"w": 10.0, "nf": 16} for name in ("M3", "M4", "M8", "M9")})
+    tall = resized(trig, **{name: {"w": 10.0} for name in ("M3", "M4", "M8", "M9", "M19", "M20")})
     assert floorplan.best(tall).groups["nmos"].bars
     path, _ = floorplan.write(tall, tmp_path)
     layout = read(path)
@@ -558,7 +571,7 @@ def test_dummies_stand_where_they_are_needed(trig, changes):
     assert dummy_faults(design, floorplan.best(design)) == []
 
 
-@pytest.mark.parametrize("name, strips", [("M30", ["VDD", "C", "VDD"]), ("M25", ["VSS", "G", "VSS"])])
+@pytest.mark.parametrize("name, strips", [("M30", ["A", "C", "A"]), ("M25", ["VSS", "G", "VSS"])])
 def test_internal_node_takes_the_inner_strips(block, name, strips):
     island = island_of(block, name)
     places = [index for index, finger in enumerate(island.fingers) if finger.device == name]
@@ -567,7 +580,13 @@ def test_internal_node_takes_the_inner_strips(block, name, strips):
 
 def test_devices_of_two_models_cannot_share_a_row(trig):
     with pytest.raises(LayoutError, match="two models cannot share a row"):
-        floorplan.best(resized(trig, M17={"model": "pfet_01v8"}))
+        floorplan.best(resized(trig, M18={"model": "nfet_01v8"}))
+
+
+def test_devices_of_two_models_cannot_share_an_island_of_the_core(trig):
+    floorplan.best(resized(trig, M17={"model": "pfet_01v8"}))
+    with pytest.raises(LayoutError, match="M24, M23: devices of two models cannot share an island"):
+        floorplan.best(resized(trig, M23={"model": "nfet_01v8"}))
 
 
 # TOP CELL
@@ -607,8 +626,8 @@ def test_area_is_the_sum_of_the_primitives(block):
     total = db.Box()
     for group, trans in block.placed:
         total += group.drawing.extent().transformed(trans)
-    for channel in block.routes:
-        total += channel.extent()
+    for channel, trans in block.routes:
+        total += channel.extent().transformed(trans)
     assert block.area_um2 == pytest.approx(total.width() * total.height() * tech.DBU ** 2)
 
 
@@ -630,6 +649,19 @@ def test_other_sizings_draw(trig, tmp_path, changes):
     block = floorplan.best(design)
     assert finger_counts(block) == {name: device.nf for name, device in design.devices.items()}
     assert drawn_gates(layout, trig.name).count() == len(gate_boxes(block))
+    top = layout.cell(trig.name)
+    for layer, space in (("poly", tech.POLY_SPACE), ("li", tech.LI_SPACE), ("met1", tech.M1_SPACE),
+                         ("met2", tech.M2_SPACE)):
+        assert region(layout, top, layer).merged().space_check(space).is_empty(), layer
+
+
+def test_a_planted_metal_notch_is_seen(drawn, trig):
+    layout, _ = drawn
+    top = layout.cell(trig.name)
+    shapes = region(layout, top, "met2").merged()
+    box = next(iter(shapes.each())).bbox()
+    near = db.Box(box.right + tech.M2_SPACE - tech.GRID, box.bottom, box.right + 500, box.bottom + 300)
+    assert not (shapes + db.Region(near)).merged().space_check(tech.M2_SPACE).is_empty()
 
 
 # REFUSED INPUT
@@ -692,7 +724,7 @@ def test_odd_cross_coupled_pair_fails(trig):
         floorplan.check(resized(trig, M12={"nf": 3}, M13={"nf": 3}))
 
 
-@pytest.mark.parametrize("changes", [{"M24": {"w": 1.005}}, {"M21": {"nf": 2}}])
+@pytest.mark.parametrize("changes", [{"M24": {"w": 1.005}}, {"M23": {"nf": 2}}])
 def test_chain_of_unlike_fingers_fails(trig, changes):
     with pytest.raises(LayoutError, match="a chain takes single fingers of one width"):
         floorplan.best(resized(trig, **changes))
@@ -706,8 +738,263 @@ def test_chain_of_unlike_fingers_fails(trig, changes):
     ({"M1": {"l": 0.6}}, "M1, M2"),
     ({"M2": {"nf": 4}}, "M1, M2"),
     ({"M10": {"w": 1.0}}, "M11, M10"),
-    ({"M9": {"w": 1.2}}, "M3, M8, M4, M9"),
+    ({"M9": {"w": 1.2}}, "M3, M4, M8, M9"),
 ])
 def test_devices_of_one_island_must_share_their_size(trig, changes, names):
     with pytest.raises(floorplan.LayoutError, match=f"{names}: one island takes one"):
         floorplan.Block(resized(trig, **changes))
+
+
+
+# DECISION CORE
+DECISION = ("C", "E", "F", "G")
+RAILS = ("VDD", "VSS")
+WIRING = ("li", "met1", "met2")
+
+
+def core_box(block):
+    box = db.Box()
+    for group, trans in block.placed:
+        if group.name.endswith(("_pmos", "_nmos")):
+            box += group.frame.transformed(trans)
+    return box
+
+
+def net_regions(block, layout, cell):
+    """Shapes of the decision nets and the rails on each conductor, found from the legs of the gap and the labels."""
+    nets = Nets(layout, cell)
+    found = {}
+
+    def probe(name, layer, point):
+        found.setdefault(name, nets.l2n.probe_net(nets.layers[layer], db.DPoint(point.x * tech.DBU,
+                                                                                point.y * tech.DBU)))
+
+    for leg in block.gap.legs:
+        probe(leg.net, "met2", block.gap_trans.trans(db.Point(leg.x, block.gap.assignment[leg.net])))
+    for metal in ("met1", "met2"):
+        for text in cell.shapes(layout.layer(*tech.LAYERS[tech.LABEL[metal][0]])).each():
+            if text.is_text() and text.text.string in RAILS:
+                probe(text.text.string, metal, text.text.trans.disp)
+    return {name: {layer: nets.l2n.shapes_of_net(found[name], nets.layers[layer], True).merged()
+                   for layer in ("poly",) + WIRING} for name in DECISION + RAILS}
+
+
+def outside_core(regions, box, lanes):
+    """Decision nets with a shape outside the core's box, or with a lane in a side channel."""
+    faults = {name for name in lanes if name in DECISION}
+    for name in DECISION:
+        for region in regions[name].values():
+            if not (region - db.Region(box)).is_empty():
+                faults.add(name)
+    return sorted(faults)
+
+
+def side_by_side(regions, first, second):
+    """Edges of two nets that face each other on one wiring layer closer than a track pitch, over more
+    than a track pitch, with no rail shape between them."""
+    faults = []
+    for layer in WIRING:
+        rails = db.Region()
+        for rail in RAILS:
+            rails += regions[rail][layer]
+        pairs = regions[first][layer].separation_check(regions[second][layer], tech.TRACK_PITCH, False,
+                                                       db.Metrics.Projection, None, tech.TRACK_PITCH + 1)
+        for pair in pairs.each():
+            if (db.Region(pair.polygon(0)) & rails).is_empty():
+                faults.append((layer, pair.bbox()))
+    return faults
+
+
+@pytest.fixture(scope="module")
+def regions(block, drawn, trig):
+    layout, _ = drawn
+    return net_regions(block, layout, layout.cell(trig.name))
+
+
+def planted(regions, name, layer, box):
+    copy = {net: dict(layers) for net, layers in regions.items()}
+    copy[name][layer] = copy[name][layer] + db.Region(box)
+    return copy
+
+
+def test_decision_nets_stay_in_the_core(block, regions):
+    assert all(not regions[name]["met1"].is_empty() for name in DECISION)
+    assert outside_core(regions, core_box(block), [name for name, _ in block.channels]) == []
+    assert not any(port.net in DECISION for group in block.groups.values() for port in group.ports)
+
+
+def test_a_decision_net_past_the_core_fails(block, regions):
+    box = core_box(block)
+    lanes = [name for name, _ in block.channels]
+    past = planted(regions, "F", "met2", db.Box(box.right - 100, box.top - 500, box.right + 300, box.top - 240))
+    assert outside_core(past, box, lanes) == ["F"]
+    assert outside_core(regions, box, lanes + ["C"]) == ["C"]
+
+
+@pytest.mark.parametrize("pair", [("C", "E"), ("F", "G")])
+def test_coupled_nets_never_run_side_by_side(regions, pair):
+    assert side_by_side(regions, *pair) == []
+
+
+@pytest.mark.parametrize("first, second", [("C", "E"), ("E", "C"), ("F", "G"), ("G", "F")])
+def test_a_planted_neighbour_fails(regions, first, second):
+    # a strip of the second net one minimum space from a shape of the first, a little over a pitch long
+    shape = next(iter(regions[first]["met1"].each())).bbox()
+    run = tech.TRACK_PITCH + 100
+    box = db.Box(shape.right + tech.M1_SPACE, shape.bottom, shape.right + tech.M1_SPACE + tech.WIRE,
+                 shape.bottom + run)
+    assert side_by_side(planted(regions, second, "met1", box), first, second)
+    short = db.Box(box.left, box.bottom, box.right, box.bottom + tech.TRACK_PITCH - 100)
+    assert side_by_side(planted(regions, second, "met1", short), first, second) == []
+
+
+def test_a_rail_between_neighbours_passes():
+    regions = {name: {layer: db.Region() for layer in ("poly",) + WIRING} for name in DECISION + RAILS}
+    regions["C"]["met2"] = db.Region(db.Box(0, 0, 260, 2000))
+    regions["E"]["met2"] = db.Region(db.Box(560, 0, 820, 2000))
+    assert side_by_side(regions, "C", "E")
+    regions["VSS"]["met2"] = db.Region(db.Box(300, -100, 520, 2100))
+    assert side_by_side(regions, "C", "E") == []
+    regions["E"]["met2"] = db.Region(db.Box(260 + tech.TRACK_PITCH, 0, 520 + tech.TRACK_PITCH, 2000))
+    regions["VSS"]["met2"] = db.Region()
+    assert side_by_side(regions, "C", "E") == []
+
+
+# WIRING OF THE GAP
+GAP_HEIGHT = 2170
+RINGS = (core.Ring("VDD", 785, -2000, 8000), core.Ring("VSS", GAP_HEIGHT - 785, -2000, 8000))
+
+
+def gap(legs, coupled=()):
+    return core.Gap("probe", [core.Leg(*leg) for leg in legs], GAP_HEIGHT, RINGS, coupled)
+
+
+@pytest.mark.parametrize("low, high", [("P", "Q"), ("Q", "P")])
+def test_a_leg_from_below_stops_under_a_leg_from_above(low, high):
+    found = gap([(low, 0, 0, "bottom"), (low, 2000, 0, "bottom"), (high, 300, GAP_HEIGHT, "top"),
+                 (high, 2000, GAP_HEIGHT, "top")])
+    assert found.assignment[low] < found.assignment[high]
+    layout, cell = emit(found.draw("probe"))
+    assert region(layout, cell, "met1").merged().space_check(tech.M1_SPACE).is_empty()
+    assert region(layout, cell, "met2").merged().space_check(tech.M2_SPACE).is_empty()
+
+
+def test_legs_of_two_nets_on_one_side_too_close_fail():
+    with pytest.raises(LayoutError, match="too close"):
+        gap([("P", 0, 0, "bottom"), ("Q", core.PITCH - tech.GRID, 0, "bottom")])
+    gap([("P", 0, 0, "bottom"), ("Q", core.PITCH, 0, "bottom")])
+
+
+def test_coupled_tracks_that_overlap_get_a_ring_level_between():
+    legs = [("C", 0, 0, "bottom"), ("C", 3000, GAP_HEIGHT, "top"), ("E", 1000, 0, "bottom"),
+            ("E", 4000, GAP_HEIGHT, "top")]
+    plain = gap(legs)
+    assert not plain.shields
+    found = gap(legs, [("C", "E")])
+    low, high = sorted(found.assignment.values())
+    assert [shield for shield in found.shields if low < shield[0].y < high]
+    layout, cell = emit(found.draw("probe"))
+    shield = found.shields[0]
+    assert not (region(layout, cell, "met2") & db.Region(db.Box(shield[1], shield[0].y - 1, shield[2],
+                                                                  shield[0].y + 1))).is_empty()
+
+
+def test_a_gap_without_levels_for_its_nets_fails():
+    # each net must stop under the other
+    found = gap([("P", 0, 0, "bottom"), ("Q", 100, GAP_HEIGHT, "top"), ("Q", 3000, 0, "bottom"),
+                 ("P", 3100, GAP_HEIGHT, "top")])
+    assert found.assignment is None
+    with pytest.raises(LayoutError, match="no level"):
+        found.draw("probe")
+
+
+def test_the_gap_of_the_block_keeps_its_metal_apart(block):
+    layout, cell = emit(block.routes[0][0])
+    assert region(layout, cell, "met1").merged().space_check(tech.M1_SPACE).is_empty()
+    assert region(layout, cell, "met2").merged().space_check(tech.M2_SPACE).is_empty()
+
+
+# GUARD RING OPEN ON ONE SIDE
+@pytest.mark.parametrize("side", ["top", "bottom"])
+def test_an_open_ring_keeps_its_tap_closed_and_leaves_met1_off_one_bar(side):
+    inner = db.Box(0, 0, 5000, 3000)
+    drawing = ring.guard_ring("probe", inner, "ptap", open_side=side)
+    layout, cell = emit(drawing)
+    tap = region(layout, cell, "tap").merged()
+    assert tap.count() == 1 and next(iter(tap.each())).holes() == 1
+    bar = db.Box(inner.left, inner.top, inner.right, drawing.outer.top) if side == "top" else \
+        db.Box(inner.left, drawing.outer.bottom, inner.right, inner.bottom)
+    for layer in ("met1", "mcon"):
+        assert (region(layout, cell, layer) & db.Region(bar)).is_empty(), layer
+    assert not (region(layout, cell, "li") & db.Region(bar)).is_empty()
+    closed = ring.guard_ring("probe", inner, "ptap")
+    layout, cell = emit(closed)
+    assert not (region(layout, cell, "met1") & db.Region(bar)).is_empty()
+
+
+# ROWS OF THE CORE
+def core_row(islands, flavours, gap_nets=("C", "E")):
+    return core.CoreRow("probe", islands, flavours, "VSS", "n", gap_nets, ("VSS", "N"), [("C", "E")])
+
+
+def test_islands_of_two_thresholds_keep_their_space():
+    islands = [mos.device_island("MX", 1000, 150, 1, "C", "N", "VSS"),
+               mos.device_island("MY", 1000, 150, 1, "E", "N", "VSS"),
+               mos.device_island("MZ", 1000, 150, 1, "E", "N", "VSS")]
+    row = core_row(islands, [True, False, False])
+    boxes = [box for box, _ in row.diffusions]
+    assert boxes[1].left - boxes[0].right == tech.VT_ISLAND_SPACE
+    assert boxes[2].left - boxes[1].right == tech.DIFF_SPACE
+    assert row.lvt is None and row.lvt_boxes() == [boxes[0]]
+
+
+@pytest.mark.parametrize("blank, merged", [(0, True), (tech.LVTN_MIN + 2 * tech.LVTN_GATE - tech.DIFF_SPACE - 5, True),
+                                           (tech.LVTN_MIN + 2 * tech.LVTN_GATE - tech.DIFF_SPACE, False)])
+def test_close_low_threshold_islands_share_one_mark(blank, merged):
+    islands = [mos.device_island("MX", 1000, 150, 1, "C", "N", "VSS"),
+               mos.device_island("MY", 1000, 150, 1, "E", "N", "VSS")]
+    items = [islands[0]] + ([core.Blank(blank)] if blank else []) + [islands[1]]
+    row = core_row(items, [True] + ([None] if blank else []) + [True])
+    assert len(row.lvt_boxes()) == (1 if merged else 2)
+    layout, cell = emit(row.drawing)
+    marks = db.Region([box.enlarged(tech.LVTN_GATE, tech.LVTN_GATE) for box in row.lvt_boxes()]).merged()
+    assert marks.space_check(tech.LVTN_MIN).is_empty()
+
+
+def test_gate_pads_keep_a_pitch_from_the_legs_of_the_strips():
+    island = mos.Island(1000, [mos.Finger("MX", "E", 150), mos.Finger("MY", "E", 150)], ["VSS", "C", "VSS"])
+    row = core_row([island], [True])
+    pads = [leg.x for leg in row.verticals if leg.kind == "gate"]
+    strips = [leg.x for leg in row.verticals if leg.kind == "strip"]
+    assert len(pads) == 1 and len(strips) == 1
+    assert abs(pads[0] - strips[0]) >= core.PITCH
+    layout, cell = emit(row.drawing)
+    assert region(layout, cell, "met1").merged().space_check(tech.M1_SPACE).is_empty()
+
+
+def test_a_gate_pad_with_no_room_fails():
+    # gap strips on both sides of every gate, and a bar of its own on every gate, leave no slot
+    fingers = [mos.Finger(f"M{index}", "EC"[index % 2], 150) for index in range(9)]
+    island = mos.Island(1000, fingers, ["C"] * 10)
+    with pytest.raises(LayoutError, match="no room for the pad"):
+        core_row([island], [True])
+
+
+def test_legs_of_the_facing_rows_line_up(block):
+    pmos, nmos = block.core
+    shift = block.placed[0][1].disp.x - block.placed[1][1].disp.x
+    for net in ("D", "F"):
+        below = {leg.x + shift for leg in pmos.verticals if leg.net == net and leg.kind == "strip"}
+        above = {leg.x for leg in nmos.verticals if leg.net == net and leg.kind == "strip"}
+        above |= {x for name, x in nmos.holes if name == net}
+        assert below & above, net
+
+
+def test_the_loads_send_d_and_c_up_through_the_hole(block):
+    nmos = block.core[1]
+    behind = block.groups["nmos"].rows[1]
+    assert {"C", "D"} <= behind.internal
+    assert [name for name, _ in nmos.holes] == ["D", "C"]
+    for name, x in nmos.holes:
+        legs = [leg for leg in block.gap.legs if leg.net == name and leg.side == "top"]
+        assert any(leg.x == x + block.placed[1][1].disp.x for leg in legs), name
