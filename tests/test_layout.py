@@ -998,3 +998,45 @@ def test_the_loads_send_d_and_c_up_through_the_hole(block):
     for name, x in nmos.holes:
         legs = [leg for leg in block.gap.legs if leg.net == name and leg.side == "top"]
         assert any(leg.x == x + block.placed[1][1].disp.x for leg in legs), name
+
+
+def test_a_free_track_keeps_two_neighbours_apart():
+    islands = [mos.device_island("MX", 1000, 350, 2, "D", "G", "S"), mos.device_island("MY", 1000, 350, 2, "C", "G", "S")]
+    packed = mos.Row("probe", islands, "S", "p", True, order=["S", "D", "C"])
+    spaced = mos.Row("probe", islands, "S", "p", True, order=["S", "D", None, "C"])
+    assert packed.strip_y["C"] - packed.strip_y["D"] == tech.TRACK_PITCH
+    assert spaced.strip_y["C"] - spaced.strip_y["D"] == 2 * tech.TRACK_PITCH
+
+
+@pytest.mark.parametrize("order", [["S", "D"], ["S", "D", "C", "C"], ["S", "D", "C", "X"]])
+def test_a_track_order_that_is_not_the_rows_nets_fails(order):
+    islands = [mos.device_island("MX", 1000, 350, 2, "D", "G", "S"), mos.device_island("MY", 1000, 350, 2, "C", "G", "S")]
+    with pytest.raises(LayoutError, match="track order"):
+        mos.Row("probe", islands, "S", "p", True, order=order)
+
+
+@pytest.mark.parametrize("changes", [{}] + SIZINGS[2:4])
+def test_the_leg_of_c_keeps_clear_of_the_straps_of_the_loads(trig, changes):
+    block = floorplan.best(resized(trig, **changes))
+    nmos_group = block.groups["nmos"]
+    behind, shift = nmos_group.rows[1], nmos_group.shifts[1]
+    hole = dict(block.core[1].holes)
+    x = hole["C"] - shift
+    level = behind.strip_y["C"]
+    for (net, y), xs in behind._vias.items():
+        if net != "C" and y > level - tech.TRACK_PITCH:
+            assert all(abs(x - other) >= core.PITCH for other in xs), net
+
+
+def test_no_room_for_the_leg_of_c_fails():
+    import types
+
+    vias = {("D", 160): [0], ("C", 560): [1000], ("VSS", 400): list(range(0, 4000, 300))}
+    crowded = types.SimpleNamespace(_vias=vias, strip_y={"C": 560}, name="probe")
+    with pytest.raises(LayoutError, match="no room for the leg of C"):
+        floorplan.Block._hole_spacing(crowded)
+    vias[("VSS", 400)] = [300, 2000]
+    # a leg near a via of C moves onto it
+    assert floorplan.Block._hole_spacing(crowded) == 1000
+    vias[("C", 560)] = [3000]
+    assert floorplan.Block._hole_spacing(crowded) == 2 * core.PITCH

@@ -186,17 +186,19 @@ class Block:
 
     @staticmethod
     def _hole_spacing(row):
-        """Distance from the leg of D to the leg of C, which rises from the C track beside the straps of the row.
+        """Distance from the leg of D to the leg of C, which rise from their tracks past the straps of the row.
 
-        The D leg goes on from the first D strap. The C leg must keep clear of the
-        rail straps, which end a track below the C track, and of other C vias.
+        The D leg goes on from the first D strap. The C leg must keep a pitch from
+        every strap that reaches a track beyond the C track, and clear of other C vias.
         """
         start = min(x for (net, _), xs in row._vias.items() if net == "D" for x in xs)
-        rails = [x for (net, _), xs in row._vias.items() if net == row.rail for x in xs]
+        level = row.strip_y["C"]
+        beyond = [x for (net, y), xs in row._vias.items() if net != "C" and y > level - tech.TRACK_PITCH
+                  for x in xs]
         drains = [x for (net, _), xs in row._vias.items() if net == "C" for x in xs]
         for spacing in range(2 * core.PITCH, 8 * core.PITCH, tech.GRID):
             x = start + spacing
-            if all(abs(x - other) >= core.PITCH for other in rails) and \
+            if all(abs(x - other) >= core.PITCH for other in beyond) and \
                     all(x == other or abs(x - other) >= tech.VIA + tech.VIA_SPACE for other in drains):
                 return spacing
         raise LayoutError(f"{row.name}: no room for the leg of C beside the straps")
@@ -366,7 +368,7 @@ class Block:
 
         # BEHIND THE NMOS ROW, first to find where its legs of D and C can leave
         loads = self._loads()
-        order = ["A", "B", "D", "VSS", "C"]
+        order = ["A", "B", "D", "VSS", None, "C"]
         first = self._row("nmos1", [loads], "VSS", order=order)
         self.hole = Hole(("D", "C"), self._hole_spacing(first))
 

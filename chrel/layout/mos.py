@@ -135,9 +135,11 @@ class Row:
         strips = strips[:1] + [self.rail] + strips[1:]
         shields = []
         if self.order is not None:
-            # the rail may stand more than once; its first track takes the straps, the others shield
-            if sorted(set(self.order)) != sorted(strips) or any(
-                    self.order.count(net) > 1 for net in self.order if net != self.rail):
+            # The rail may stand more than once, its first track taking the straps and the
+            # others shielding; None leaves a track free, which keeps two neighbours apart.
+            named = [net for net in self.order if net is not None]
+            if sorted(set(named)) != sorted(strips) or any(
+                    named.count(net) > 1 for net in named if net != self.rail):
                 raise LayoutError(f"{self.name}: track order {self.order} is not the row's strip nets {strips}")
             first = self.order.index(self.rail)
             shields = [index for index, net in enumerate(self.order) if net == self.rail and index != first]
@@ -154,7 +156,8 @@ class Row:
             self.gate_y[net] = y
         self.strip_y = {}
         for index, net in enumerate(strips):
-            self.strip_y.setdefault(net, SD_TRACK + index * tech.TRACK_PITCH)
+            if net is not None:
+                self.strip_y.setdefault(net, SD_TRACK + index * tech.TRACK_PITCH)
         self.strip_shields = [SD_TRACK + index * tech.TRACK_PITCH for index in shields]
 
     def _gate_order(self, gates):
