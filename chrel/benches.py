@@ -28,7 +28,8 @@ TIE_OPEN = 4e-9  # the VTH pin is left to the 10 kOhm
 RAMP_STEP = 1e-9
 RAMP_MAX_STEP = 250e-9  # trip points resolved to 0.125 mV at 0.5 mV/us
 DC_STEP = 0.1e-3
-SWEEP_STEP = 0.02e-3  # of the supply bench, fine enough for the rise of the low state just below the trip
+SWEEP_STEP = 0.1e-3  # of the supply bench
+SWEEP_BELOW = 0.025  # the supply sweep starts this far below VTH, past the 15 mV offset limit
 
 OVERDRIVE = 0.020  # above VTH, of the supply bench's high state
 
@@ -88,6 +89,7 @@ def parameters(spec, shaper):
         "ramp_max_step": RAMP_MAX_STEP,
         "dc_step": DC_STEP,
         "sweep_step": SWEEP_STEP,
+        "sweep_below": SWEEP_BELOW,
         "overdrive_high": OVERDRIVE,
         "vin_under": bench["baseline_v"] - undershoot(shaper, UNDERSHOOT_COUNT * pe),
     }

@@ -344,9 +344,10 @@ def swept_most(conditions, values, end):
     vth = conditions[f"vth_{end}"]
     step = conditions["sweep_step"]
     top = vth + conditions["overdrive_high"]
+    start = vth - conditions["sweep_below"]
     most = 0
-    for index in range(int((top - conditions["vin_under"]) / step) + 1):
-        vin = conditions["vin_under"] + index * step
+    for index in range(int((top - start) / step + 1e-6) + 1):
+        vin = start + index * step
         if vin > vth:
             current = values.get(f"idd_high_at_{end}", 0)
         else:

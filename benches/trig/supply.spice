@@ -1,4 +1,4 @@
-trig supply: current from VDD with OUT low and high, VTH at both ends of the binding span, VIN down to the 2 pe undershoot and swept over the range
+trig supply: current from VDD with OUT low and high, VTH at both ends of the binding span, VIN down to the 2 pe undershoot and swept across the trip points
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -24,6 +24,8 @@ Cload out 0 {cload}
 .csparam out_max_low={0.1*vdd}
 .csparam out_min_high={0.9*vdd}
 .csparam sweep_step={sweep_step}
+.csparam sweep_low={vth_low - sweep_below}
+.csparam sweep_high={vth_high - sweep_below}
 
 .control
 * Each op makes a new plot, so the figures are kept in shell variables. The levels are altered to
@@ -70,25 +72,25 @@ let level = v(out)
 set high_2 = "$&idd"
 set out_high_2 = "$&level"
 
-* VIN SWEPT UP AND DOWN OVER THE RANGE
-* Each DC point starts from the one before. Only points with OUT in either state count, so the decision
+* VIN SWEPT UP AND DOWN ACROSS THE TRIP POINTS
+* From 25 mV below VTH, beyond the offset limit, to the high state. Each DC point starts from the one before. Only points with OUT in either state count, so the decision
 * point itself is left out, but the low state just below the rising trip, where E has begun to fall and
 * the second inverter conducts, is taken.
 alter vth dc = vth_low
-dc vin $&vin_under $&high_low $&sweep_step
+dc vin $&sweep_low $&high_low $&sweep_step
 let idd = -i(vdd)*1e6*((v(out) lt out_max_low) + (v(out) gt out_min_high))
 let most = vecmax(idd)
 set up_1 = "$&most"
-dc vin $&high_low $&vin_under -$&sweep_step
+dc vin $&high_low $&sweep_low -$&sweep_step
 let idd = -i(vdd)*1e6*((v(out) lt out_max_low) + (v(out) gt out_min_high))
 let most = vecmax(idd)
 set down_1 = "$&most"
 alter vth dc = vth_high
-dc vin $&vin_under $&high_high $&sweep_step
+dc vin $&sweep_high $&high_high $&sweep_step
 let idd = -i(vdd)*1e6*((v(out) lt out_max_low) + (v(out) gt out_min_high))
 let most = vecmax(idd)
 set up_2 = "$&most"
-dc vin $&high_high $&vin_under -$&sweep_step
+dc vin $&high_high $&sweep_high -$&sweep_step
 let idd = -i(vdd)*1e6*((v(out) lt out_max_low) + (v(out) gt out_min_high))
 let most = vecmax(idd)
 set down_2 = "$&most"

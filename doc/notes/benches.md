@@ -136,8 +136,10 @@ operating points at both ends of the binding VTH span (20 and 60 mV above the ba
 
 The fixed states miss the low state just below the rising trip. There C has risen towards the trip of the first
 inverter, E has begun to fall, and the second inverter (M16 and M17) conducts, so the block draws more than at any
-fixed state. The bench therefore also sweeps VIN from vin_under to 20 mV above VTH and back in 0.02 mV steps, at
-both ends of the VTH span. Each DC point starts from the one before, so the up sweep follows the low state to the
+fixed state. The bench therefore also sweeps VIN from 25 mV below VTH (past the 15 mV offset limit) to 20 mV above
+it and back in 0.1 mV steps, at both ends of the VTH span. A sweep over the whole range from vin_under in 0.02 mV
+steps did not finish within the sign-off tool's 30 minutes at sf on the extracted netlist, because many points
+near the trip needed gmin stepping. Each DC point starts from the one before, so the up sweep follows the low state to the
 rising trip. Only points with OUT below 0.1 VDD or above 0.9 VDD count, so the decision point itself is left out.
 idd_sweep_ua gives the largest current of each VTH end.
 
