@@ -452,3 +452,155 @@ trig block (doc/notes/benches.md names the run).
 - H7 and H12: the faults run as patches on a copy. no_cross_pair (M12 and M13 removed) reads -0.02 to 0.08 mV of
   hysteresis at the five corners, and half_width_input (M1 at 5 um fingers) -46.3 mV on mean - 3 sigma of the
   offset. Each fails its row.
+
+Review of the decision core
+---------------------------
+
+After the drawn block missed its delay rows, the plan gained a decision core and rules for the wiring, the supply
+states and the pending list, and went through a review of its own (the plan's design review, "Review of the
+decision core"). Its five findings were fixed in the plan, and this table follows each to the run that covers it on
+the block drawn with the core (commit 573bd21, `make signoff` in a clone of it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - D1
+     - With the core's targets on C, E, D, F and G the drawn sizing still read 6.19 ns at fs on the schematic, and
+       the extracted devices add at least 0.17 ns.
+     - high
+     - Targets for every internal net, held only if the schematic at the five corners with every net at its target
+       reads 5.7 ns or less, and a faster circuit (doc/notes/trig.md, "Circuit changes for the decision core").
+     - ``bash benches/explore/core_steps.sh 5`` on commit 5d43046: 4.72, 4.95, 4.48, 4.81 and 5.69 ns at tt,
+       ss, ff, sf and fs. After extraction delay_od20 reads 4.42 to 5.49 ns and is met. C (8.69 fF), A (27.90 fF),
+       B (24.49 fF) and the C-E coupling (0.55 fF) end over their targets (doc/notes/trig.md, "Wiring").
+   * - D2
+     - The 2 pe pulse undershoots 22 mV below the baseline, and the supply grew as VIN fell below VTH (41.73 uA at
+       fs with VTH at 0.41 V and VIN at 0.33 V on the extraction).
+     - high
+     - The clamp on C is fed from A, and the supply bench takes VIN at the undershoot with VTH at both ends of the
+       binding span.
+     - The supply bench takes VIN at the undershoot and, since V1 below, sweeps VIN across the trip points.
+       ``bash benches/explore/core_steps.sh 0 1``: with VIN 100 mV below VTH the schematic reads 40.50 to 41.67 uA
+       with the clamp on VDD and 21.81 to 24.06 uA with it fed from A. The undershoot state reads 21.1 to 32.2 uA
+       after extraction. Open in trig:spec:supply_current for the state of V1.
+   * - D3
+     - The mismatch budget underestimated the worst sample's delay (8.53 ns predicted, 9.41 ns measured).
+     - high
+     - The nominal delay leaves room for the worst sample read from the shaped pulse, in the sizer's delay model.
+     - The delay model comes with chrel size. delay_od20_mismatch on the extraction: 11 of 80 delays over 6 ns,
+       at most 8.27 ns, against 73 of 80 and 9.41 ns before. Open in trig:spec:delay_od20_mismatch.
+   * - D4
+     - The offset sigma of the devices other than the pair (2.58 mV) leaves no room for a 2.5 mV budget without
+       growing the pair and the mirrors, which costs delay and area.
+     - high
+     - The offset against delay trade goes to the sizer.
+     - The offset model comes with chrel size. The extracted sigma rose from 3.48 to 5.05 mV with the new
+       floorplan's draw, and the offset row now misses at -18.23 mV. Open in trig:spec:offset.
+   * - D5
+     - A * in the check field of the project's pending list matches nothing, so trig*:* covered nothing.
+     - medium
+     - The project's list holds no wildcard row, and each unmet item has its own row.
+     - Commit 2319a66 removed the row. ``signoff lock`` passes, and the spec step of every CI run reads the list.
+
+
+Review of the clamp fed from A and the speed changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the core was drawn, one reviewer with no part in the plan got the requirements and the proposed changes
+(the clamp fed from A, the speed steps, the core floorplan's targets and the bench changes) and worked cases on the
+schematic of commit 1c65823 with ``python3 benches/explore/run.py`` (``RUN``) and ``python3
+benches/review/drive.py`` (``DRV``), with ``--design`` a copy of that commit's design file, the wiring ``W`` =
+``--cap C=8 --cap E=6 --cap D=6 --cap F=5 --cap G=5 --cap A=12 --cap B=12 --cap VCL=5`` and the changes ``V1`` =
+``--set M14.w=4 --set M17.w=6 --set M15.w=1 --set M6.w=2.2``, which designs/trig.toml now holds. ``DRV --shift
+M1=X`` moves VIN by X mV at DC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - V1
+     - The supply exceeds 40 uA in the low state just below the rising trip: 42.07 uA at tt with VIN 0.6 mV above
+       VTH (``DRV W V1 supply --corners tt --shift M1=20.6``) and 43.31 uA at fs. E has begun to fall there, so
+       the second inverter (M16 and M17) conducts. The sizing before the changes reads 43.67 uA at fs, so the
+       case is older than the plan. No bench took that state.
+     - high
+     - The supply bench sweeps VIN up and down across the trip points at both ends of the VTH span. Three
+       attempts on the second inverter (doc/notes/trig.md) met the supply only with a standard-Vt M17, which cost
+       1.1 ns at fs.
+     - ``tests/test_decks.py`` (the stand-in bump below VTH). The extracted block reads 42.27 uA at ff. Open in
+       trig:spec:supply_current.
+   * - V2
+     - The supply exceeds 40 uA at ff and 85 C: 40.36 and 40.87 uA at 1.14 V (``RUN W V1 delay,supply,ramp
+       --corners ff --temp 85 --vdd 1.14``) and 41.48 uA at 1.2 V.
+     - high
+     - Not fixed. The branch currents at the trip set it, which is the sizer's current model.
+     - The crossings, open in chrel:crossings.
+   * - V3
+     - The line bench toggles OUT 4 times at ff, 85 C and 1.14 V with VIN 10 mV below VTH (``DRV W V1 line
+       --vth-mv 60 --vin-mv -10 --corners ff --temp 85 --vdd 1.14``). E rests at 1.006 V, and a falling supply step
+       lifts C enough to pull it through. The sizing before the changes toggles too.
+     - high
+     - Not fixed. E needs more margin above its trip at hot ff.
+     - The crossings, open in chrel:crossings.
+   * - V4
+     - At ss, -40 C and 1.14 V the delay reads 7.57 ns (1 pe) and 13.40 ns (2 pe), because the tail is starved
+       below the baseline (``RUN W V1 window --corners ss --temp -40 --vdd 1.14``: 0.276 V).
+     - high
+     - Not fixed. The window at the crossings is the sizer's.
+     - The crossings, open in chrel:crossings.
+   * - V5
+     - delay_od20_mismatch already fails on the schematic: 4 and 1 of 40 over 6 ns, at most 6.43 ns.
+     - high
+     - The offset against delay trade (D3, D4).
+     - Open in trig:spec:delay_od20_mismatch.
+   * - V6
+     - V1 reads 16.07 mV of offset on the schematic (mean -3.58, sigma 4.16 mV), and the variant with M14 at 3 um
+       14.59 mV but 5.81 ns at fs.
+     - high
+     - None found within the sizing. The extraction reads -18.23 mV.
+     - Open in trig:spec:offset.
+   * - V7
+     - The 5.7 ns check first ran with A and B at 12 fF and VCL at 5 fF, below the targets, and without the
+       coupling. With the targets it reads 5.69 ns at fs, and with 1 fF more on C, E, F and G for the coupling
+       5.80 ns.
+     - medium
+     - The check runs at the targets (D1 above). The coupling is left out of it, and the extracted delay is met.
+     - ``bash benches/explore/core_steps.sh 5``; delay_od20 in signoff.
+   * - V8
+     - With M14 at 3 um the hysteresis reads 2.49 mV at ff, 85 C and 1.14 V, and 2.98 mV on mean - 3 sigma at ff.
+     - medium
+     - M14 stays at 4 um. V1 reads 4.04 mV and 3.57 mV there.
+     - ``RUN W V1 ramp --corners ff --samples 40``.
+   * - V9
+     - The bench's rest with VTH 50 mV above VIN can hide a block that is bistable at its real rest. An ss
+       mismatch sample (seed 27) has trips at -13.7 and -23.3 mV, so with VTH 20 mV above the baseline OUT stays
+       high after a pulse until the undershoot, and the delay deck still reports a delay.
+     - medium
+     - Not fixed. A rest check from both initial states at the real rest is needed in the pulse benches.
+     - None yet. The offset over ss samples is no row.
+   * - V10
+     - The kickback rises with the clamp fed from A: 1.54 mV at fs against 1.10 mV.
+     - low
+     - None. After extraction the stretch row misses at ss (2.23 mV) and fs (2.03 mV).
+     - The kickback bench.
+   * - V11
+     - OUT pulses high once at power-up with VIN below VTH at fs.
+     - low
+     - Goes into the datasheet.
+     - ``DRV W V1 powerup --corners fs --vth-mv 20 --vin-mv -20``.
+
+These cases held: the clamp fed from A leaves the offset where it was (mean -3.58 against -3.29 mV, sigma 4.16
+against 4.14 mV), and a shift of 30 mV on either clamp device moves it by 1.5 mV at most. The range bench flips
+once each way at the five corners and five crossings, the line bench holds in 36 of its 40 cases, the power-up ends
+in the right state in every case run, and the hysteresis over the 40 tt samples reads 4.47 mV on mean - 3 sigma.

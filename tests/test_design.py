@@ -29,7 +29,7 @@ def test_project_design_loads():
     assert list(loaded.devices) == list(ct3.TERMINALS)
     assert loaded.bias == {"ibias_ua": 2.0, "tail_ua": 20.0, "ih_ua": 1.1, "k": 2.0, "kp": 2.0}
     assert sorted(loaded.wiring) == sorted(ct3.WIRED)
-    assert loaded.coupling == {("C", "E"): 0.5, ("F", "G"): 0.5}
+    assert loaded.coupling == {("C", "E"): 0.6, ("F", "G"): 0.5}
 
 
 def test_missing_field_fails():

@@ -91,7 +91,7 @@ the kit's mismatch parameter, or the fit of Vgs more than 10 % from that paramet
 Vth. `make test` runs tests/test_tables_kit.py on the built tables, which holds them against separate
 single-device runs. doc/notes/tables.md gives the figures and the build time per corner.
 
-doc/notes/trig.md holds the floorplan of the trig block, its wiring against the allowance and our own runs of its
-extracted netlist. It misses the delay rows and, at fs, the supply row. doc/notes/decision_circuits.md holds the schematic-level
+doc/notes/trig.md holds the decision-core floorplan of the trig block, its wiring against the targets and the
+figures after extraction. It meets delay_od20 and misses the offset, the mismatch delay and, at ff, the supply row. doc/notes/decision_circuits.md holds the schematic-level
 sizing of the circuit and the search that led to it, and doc/notes/first_block.md the figures of the first block,
 which the trig block replaced. The design review table is in doc/design_review.rst.

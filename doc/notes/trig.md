@@ -1,25 +1,184 @@
 # The trig block
 
 The trig block is the ct3 topology of chrel/topologies/ct3.py, sized in designs/trig.toml and drawn by
-chrel/layout/floorplan.py. `signoff run signoff/trig.toml` passes drc, lvs and pex on it, with Magic's R and C
-extraction (`parasitics = "rc"`), and the no_guard_ring fault is caught by lvs. The bounding box is 22.36 um by
-60.915 um, 1362.059 um2 against the 1500 um2 limit and the 1000 um2 aim.
+chrel/layout/floorplan.py around a decision core (chrel/layout/core.py). `signoff run signoff/trig.toml` passes
+drc, lvs and pex on it, with Magic's R and C extraction, and the no_guard_ring and no_cross_pair faults are caught.
+The bounding box is 38.26 um by 32.40 um, 1239.6 um2 against the 1500 um2 limit.
 
-On our own runs of the extracted netlist the block meets the offset (10.70 mV over the 40 tt samples), the
-hysteresis (3.71 to 5.41 mV at the five corners, 3.38 mV at mean - 3 sigma) and the supply with VTH 20 mV above
-the baseline (34.49 to 39.90 uA). It misses the delay row at every corner, with 6.09 to 7.68 ns against 6 ns. The
-figures below are those runs, made with `python -m chrel.first` before the sign-off benches existed.
-doc/notes/benches.md gives the sign-off figures. They agree with these within the ramp's resolution, and the
-supply bench there also takes VTH 60 mV above the baseline, where the block misses the row at fs.
+After extraction the block meets delay_od20 at every corner (4.42 to 5.49 ns), the hysteresis and the supply at
+fs (39.74 uA) and at three other corners. It misses the offset row (-18.23 mV on mean - 3 sigma, with a sigma of 5.05 mV over the 40 extracted
+samples), the mismatch delay row (11 of 80 delays over 6 ns, at most 8.27 ns) and the supply at ff (42.27 uA in
+the low state just below the rising trip). Those rows stay on signoff/pending with these figures.
 
-The figures of this note ran on the design file and layout of commit 319ae3a, which later commits keep (the GDS
-drawn from them is the same shape for shape). Those of the sizing drawn first ran on commit db0bfcb, and each
-attempt names its change against it.
+The block before the decision core, four stacked groups with side channels, is kept below as history ("The block
+before the decision core"). The circuit and its schematic-level sizing are described in
+doc/notes/decision_circuits.md, and the first block in doc/notes/first_block.md.
 
-The circuit and its schematic-level sizing (trig_next) are described in doc/notes/decision_circuits.md. The first
-block, which this one replaces, is kept as history in doc/notes/first_block.md.
+## Circuit changes for the decision core
 
-## Sizing for the layout
+The drawn block missed the delay by about 1.7 ns after extraction and drew up to 41.7 uA with VIN far below VTH.
+Two changes of the circuit go with the core floorplan.
+
+- The clamp on C (M21 and M30, gate VCL, source C) takes its drain from A instead of VDD. With VIN below VTH, A
+  rises, M8 sinks more from C and C falls until the clamp conducts. The clamp current then comes out of the branch
+  of M3, so the supply no longer grows as VIN falls, and M8 limits itself because A falls back.
+- Speed: a wider first-inverter NMOS M14 (3 to 4 um), a wider second-inverter PMOS M17 (3 to 6 um), a weaker
+  source on E, M15 (2 to 1 um, 0.125 uA), and Ih raised from 1.0 to 1.1 uA (M6 at 2.2 um) to keep the
+  hysteresis margin at ff and over mismatch.
+
+Each step ran at the five corners on the schematic with every internal net at its wiring target (below), with
+`bash benches/explore/core_steps.sh` on commit 5d43046. Delays are the slower of the 1 and 2 pe pulses. The supply
+columns give the largest figure over the corners, with VTH 20 mV above the baseline and VIN on the baseline (OUT
+low), VIN 20 mV above VTH (OUT high), and VIN 100 mV below VTH.
+
+| step | change | tt | ss | ff | sf | fs (ns) | OUT low | OUT high | VIN far below (uA) | offset tt (mV) | hysteresis (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | the drawn block's sizing | 5.41 | 5.77 | 4.95 | 5.52 | 6.16 | 38.71 | 37.93 | 41.67 | -0.39 | 3.67 to 5.38 |
+| 1 | clamp fed from A | 4.98 | 5.34 | 4.51 | 4.97 | 6.06 | 33.94 | 37.99 | 24.06 | -0.49 | 3.61 to 5.58 |
+| 2 | M14 4/0.15 | 4.81 | 5.04 | 4.55 | 4.87 | 5.85 | 33.98 | 37.99 | 24.07 | -1.39 | 3.96 to 5.88 |
+| 3 | M17 6/0.35 | 4.77 | 4.99 | 4.50 | 4.85 | 5.74 | 33.97 | 37.99 | 24.05 | -1.41 | 3.91 to 5.81 |
+| 4 | M15 1/1 | 4.71 | 4.94 | 4.48 | 4.81 | 5.68 | 33.99 | 37.75 | 24.06 | -2.14 | 4.11 to 7.71 |
+| 5 | M6 2.2/1 x 2, Ih 1.1 uA (designs/trig.toml) | 4.72 | 4.95 | 4.48 | 4.81 | 5.69 | 33.98 | 37.75 | 24.06 | -2.14 | 4.50 to 8.11 |
+
+The clamp fed from A gains 0.4 ns at most corners as well, because C no longer rests on a clamp that fights M8.
+Each of the other steps moves the rising trip point down, and the delay follows it at about 0.2 ns/mV, as in the
+sizing search of the drawn block. The clamp leaves the offset and hysteresis where they were.
+
+Other changes were tried and not kept. They ran with `python3 benches/explore/run.py --design designs/trig.toml
+--cap C=8 --cap E=6 --cap D=6 --cap F=5 --cap G=5 --cap A=12 --cap B=12 --cap VCL=5 --set ... delay,ramp --corners
+CORNERS --tag TAG` on commit cc2a87b, with A, B and VCL at an earlier choice of target.
+
+| change (--set) | fs (ns) | against | tt offset (mV) |
+|---|---|---|---|
+| M14.w=3 and, one at a time, M25.nf=3, M25.w=2, M28.nf=5, M27.w=1.5, M17.w=8 or M26.w=0.84 | 5.79 to 5.83 | 5.81 with M14.w=3 alone | |
+| M29.l=2, a stronger centring sink | 6.87 | 5.59 | +0.96, against -2.17 |
+| M14.w=3, M10.w=0.5, M11.w=0.5, M10.l=1.0, M11.l=1.0 | 6.78 | 5.81 | +0.32, against -1.12 |
+| M14.w=3, M10 and M11 at 0.42/0.9 | 6.73 | 5.81 | +0.45 |
+
+The output chain is not where the time goes. A stronger centring sink and longer mirrors M10 and M11 (for less
+mismatch) both raise the rising trip point, and the delay follows it.
+
+## Floorplan
+
+![trig floorplan](trig_floorplan.png)
+
+The picture is rendered from out/trig/trig.gds by doc/notes/floorplan.py (`make layout`, then
+`python3 doc/notes/floorplan.py`).
+
+The block holds four groups, each inside its own guard ring, which is its only tap.
+
+| group | ring | rows |
+|---|---|---|
+| core PMOS row | n-tap on VDD | M6, M22, M11 with M10 inside, M12 and M13, M15, M17, M26, M28 |
+| core NMOS row and the devices behind it | p-tap on VSS | M24 and M23, M21, M30, M29, M14, M16, M25, M27 facing the PMOS row / the loads and mirrors M3, M8, M4, M9 / the bleeds M20 and M19 with M18 |
+| pair | n-tap on VDD, a well of its own | M1 and M2 |
+| bias | n-tap on VDD | MB amid M5 |
+
+- The two core rows face each other across a gap. C, E, F, G and D cross it as met1 legs and short met2 tracks
+  between the rows, and none of them takes a lane in a side channel. Each inverter sits under its partner.
+- M8 stays in the common-centroid group of the loads, in the row behind the NMOS core row, and C and D reach the
+  gap through a hole in that row. M10 and M11 keep their ratio group in the PMOS row.
+- The pair and the bias mirror stand side by side above the core. A, B, S and N take the long wires in the side
+  channels.
+- C and E, and F and G, never run side by side without a rail track between them. tests/test_layout.py holds
+  that rule and that the decision nets stay inside the core's box.
+
+## Wiring
+
+The targets of the internal nets were chosen from the schematic at the five corners with every net at its target
+(`bash benches/explore/core_steps.sh 5` on commit 5d43046, step 5 of the table above), which reads 5.69 ns at fs
+and 4.48 to 4.95 ns at the other corners, within the 5.7 ns that leave room for the extracted devices. The
+extracted figures are those of `python3 -m chrel wiring out/trig build/signoff/trig/netlists/trig.spice` after
+the sign-off run of commit 573bd21, and the [wiring] table of designs/trig.toml holds them rounded up to 0.5 fF
+(N to 19.5 fF, for a later revision of the floorplan that reads 19.01 fF). Its [coupling] table holds C-E at
+0.6 fF, the extracted 0.55 fF rounded up, which is over the 0.5 fF target.
+
+| net | target (fF) | extracted (fF) | drawn block before (fF) |
+|---|---|---|---|
+| S | 37.5 | 34.21 | 37.26 |
+| A | 24 | 27.90 | 23.48 |
+| B | 24 | 24.49 | 24.32 |
+| N | 21 | 18.98 | 20.70 |
+| C | 8 | 8.69 | 20.25 |
+| D | 6 | 4.35 | 11.91 |
+| H | 7.5 | 4.24 | 6.70 |
+| E | 6 | 4.63 | 13.13 |
+| VCL | 8 | 4.75 | 11.75 |
+| X | 3 | 0.80 | 2.51 |
+| F | 5 | 2.38 | 10.91 |
+| G | 5 | 2.48 | 10.45 |
+| coupling C-E | 0.5 | 0.55 | 0.45 |
+| coupling F-G | 0.5 | 0.23 | 3.24 |
+
+C (0.69 fF), A (3.9 fF), B (0.5 fF) and the coupling between C and E (0.05 fF) exceed their targets. Together they
+are worth about 0.1 ns by the sensitivities of the drawn block (0.053 ns/fF on C, 0.007 on A). The extracted delay
+meets the row at every corner regardless, and the schematic with the extracted wiring was not rerun.
+
+## Figures after extraction
+
+`signoff run signoff/trig.toml` on commit 573bd21 (`make signoff` in a clone of that commit), read from
+build/signoff/trig/report.json and the run logs of that run. The supply figures come from the supply bench of
+commit 843c4c2 on the same extracted netlist (`signoff sim signoff/trig.toml supply --corner C`), because the
+sweep of that run's bench did not finish at sf (below).
+
+| corner | delay 1 pe, 2 pe (ns) | offset (mV) | hysteresis (mV) | kickback (mV) | td_od30_ns | supply (uA) |
+|---|---|---|---|---|---|---|
+| tt | 4.96, 4.81 | -2.14 | 5.73 | 1.95 | 4.65 | 37.07 |
+| ss | 5.24, 5.31 | -4.85 | 7.91 | 2.23 | 4.93 | 39.86 |
+| ff | 4.63, 4.42 | -0.60 | 4.41 | 1.78 | 4.31 | 42.27 |
+| sf | 5.49, 5.39 | -0.61 | 5.53 | 1.90 | 5.12 | 37.50 |
+| fs | 5.36, 4.98 | -2.78 | 6.02 | 2.03 | 5.00 | 39.74 |
+
+The range and line rows hold at every corner, and delay_od5 reads 6.37 to 8.26 ns. The kickback stretch row
+misses at ss (2.23 mV) and fs (2.03 mV).
+
+| over the 40 tt samples | figure |
+|---|---|
+| offset mean, sigma (mV) | -3.07, 5.05 |
+| offset on mean - 3 sigma (mV) | -18.23, against -15 |
+| hysteresis mean, sigma (mV) | 5.65, 0.59 |
+| hysteresis on mean -/+ 3 sigma (mV) | 3.87, 7.43 |
+| delay, mean and largest of 80 (ns) | 4.87, 8.27 (sample 16) |
+| delays over 6 ns | 11 of 80 |
+
+The schematic over the 40 samples read an offset sigma of 4.17 mV and |mean| + 3 sigma of 16.09 mV
+(`python3 benches/explore/run.py --design designs/trig.toml --cap S=37.5 --cap A=24 --cap B=24 --cap N=21 --cap
+C=8 --cap D=6 --cap H=7.5 --cap E=6 --cap VCL=8 --cap X=3 --cap F=5 --cap G=5 ramp,delay --corners tt --samples 40
+--tag core_mc` on commit 5d43046), with 5 of 80 delays over 6 ns, at most 6.60 ns. The drawn block before read
+3.48 mV of sigma after extraction and 3.99 mV on the schematic. The extraction draws its mismatch per finger, and a
+new floorplan draws all 40 samples anew, so the extracted sigma moved from 3.48 to 5.05 mV with little change in
+the matched devices. The offset row was met with 4.3 mV of margin before and is missed now. Closing it needs less
+sigma, from larger pair, load and mirror devices, and that costs delay on C and D (design review D4). The trade
+is the sizer's.
+
+### Supply just below the rising trip
+
+The supply bench sweeps VIN across the trip points. In the low state just below the rising trip C has risen
+towards the trip of the first inverter and E has begun to fall, so the second inverter conducts. The lvt M17 at
+6 um, which gained 0.1 ns at fs, conducts most. On the schematic the sweep reads 45.10 uA at fs and 42.22 uA at tt
+against 37.75 uA in the fixed states, and after extraction 42.27 uA at ff. Three attempts on the second inverter
+ran on the schematic with `python3 benches/explore/supply_sweep.py --set CHANGE --tag TAG` on commit 843c4c2 (the
+sign-off supply bench at the five corners), and their delay with `python3 benches/explore/run.py --design
+designs/trig.toml` and the wiring targets of core_steps.sh, `--set CHANGE delay --corners fs,ss`.
+
+| attempt | change | supply, worst corner (uA) | delay at fs (ns) |
+|---|---|---|---|
+| | none | 45.10 (fs) | 5.69 |
+| 1 | M17 standard Vt (pfet_01v8) | 38.75 (fs) | 6.82 |
+| 2 | M17 0.5 um long | 41.57 (fs) | 6.15 |
+| 3 | M16 4 um long | 41.02 (fs) | 6.03 |
+| 4 | M17 back at 3 um | 43.74 (fs) | |
+
+Only the standard-Vt M17 meets the supply, and it costs 1.1 ns at fs, because E must fall a threshold further
+before F rises. Apart from the inverter, the branch currents at the trip (the tail's share through M9, M10 and
+M11 at the ratio kp) bring the block to about 38 uA at fs, so a fix lowers them as well. That trade goes to the
+sizer's current model, and trig:spec:supply_current stays open with these attempts.
+
+## The block before the decision core
+
+The figures of this section ran on the design file and layout of commit 319ae3a, unless a section names another.
+
+### Sizing for the layout
 
 The common-centroid groups need even finger counts, so the matched devices of trig_next were split into fingers
 of half the width, with W/L kept. The cross-coupled pair is at the smallest width already, so it was doubled
@@ -40,7 +199,7 @@ instead. Some tall single fingers were split to keep the rows low.
 
 Every other device and the bias keys are those of trig_next, but ih_ua, which is 1.0.
 
-## Floorplan
+### Floorplan
 
 The block is drawn as four groups stacked from the bottom, each inside its own guard ring, which is its only tap.
 
@@ -64,14 +223,14 @@ The tests in tests/test_layout.py check that every matched group and finger-unit
 grid step, that every device is drawn once with its fingers and dummies, and that the printed area equals the
 bounding box of the GDS read back with klayout.db.
 
-### The guard-ring fault
+#### The guard-ring fault
 
 The pair's bulk is on VDD, but its n-well is kept apart from the other VDD wells (1.27 um of well spacing to the
 bias well). Its n-tap ring is the only tap of that well and reaches VDD through a short met2 stub into the right
 channel. tests/faults/no_guard_ring.patch drops that ring, so the well, the bulk of M1 and M2, floats. LVS then
 fails with the layout's VDD lacking the two pfet_01v8_lvt bodies and a well net of its own holding them.
 
-## Wiring
+### Wiring
 
 The allowance of trig_next was taken from the first block. The drawn block has more devices on every decision node,
 and its extraction reads more. The [wiring] table of designs/trig.toml now holds the extracted figures rounded up to
@@ -97,12 +256,9 @@ The allowance was set from the extraction of the sizing drawn first (Ih 2.125 uA
 0.3 fF at most.
 
 Each figure sums every capacitor of the extracted netlist that touches the net, so a coupling capacitor counts on both
-of its nets. As a second method, an ngspice AC run at 1 MHz drove one net of the capacitance-only extraction of this
-layout with every other net held at ground and the devices left out. It read 20.25, 13.13, 11.91, 10.91 and 23.48 fF
-on C, E, D, F and A, the figures of `chrel wiring` on the same netlist to 0.01 fF. The deck came from a scratch
-script that is not kept.
+of its nets. Its total agrees with signoff's trig.wiring_fF figure, which `make wiring` checks.
 
-### The schematic with the corrected allowance
+#### The schematic with the corrected allowance
 
 The schematic runs were repeated with the new allowance (`python -m chrel.first MEASURE --corner C`, which adds
 the design's [wiring] table).
@@ -122,7 +278,7 @@ and M13 the hysteresis reads 0.014 to 0.114 mV at the five corners (`python benc
 M12.drop=1 --set M13.drop=1`), so the pair is still the hysteresis element. The window and the runs without the pair
 ran on the schematic only, because their decks probe the devices by name.
 
-## Figures after extraction
+### Figures after extraction
 
 Delay, ramp and supply ran with `python -m chrel.first MEASURE --corner C --netlist NETLIST`, where NETLIST is
 build/signoff/trig/netlists/trig.spice of this layout after `make signoff`. The kit's corner sections carry nominal
@@ -143,7 +299,7 @@ there: in the low state the pair steers it into E, which sits near VDD, so M6 le
 VIN 20 mV below VTH. With VIN 100 mV below VTH the clamp sources the whole sink of M8, and the supply reads up to
 42.23 uA (N12 of the design review).
 
-### Mismatch over the 40 tt samples
+#### Mismatch over the 40 tt samples
 
 `python -m chrel.first ramp --corner tt --samples 40 --jobs 3 --netlist NETLIST` and the same for delay.
 
@@ -162,7 +318,7 @@ on its extracted netlist and 3.94 mV on its schematic, and this one 3.48 and 3.9
 its mismatch per finger, so its samples differ from the schematic's, and a figure near the limit can move by a mV
 between the two.
 
-### Wire resistance
+#### Wire resistance
 
 One extraction with `parasitics = "c"` ran beside the R and C one, on this layout at ss.
 
@@ -173,7 +329,7 @@ One extraction with `parasitics = "c"` ran beside the R and C one, on this layou
 
 Wire resistance adds 0.02 to 0.05 ns, so the capacitance decides the delay.
 
-## What limits the delay
+### What limits the delay
 
 The delay is set by the wiring on the decision nodes. The figures of this section were taken on the sizing drawn
 first (Ih 2.125 uA), which reads within 0.1 ns of this one. With every capacitor of the extraction left out, the
@@ -202,7 +358,7 @@ five rows, and each row takes its own track to the left channel, where C's lane 
 needs about 1.6 ns less, as much as the whole wiring of C and E costs together, which a floorplan of rows and side
 channels does not reach with this many devices on the decision nodes.
 
-### Attempts on the floorplan
+#### Attempts on the floorplan
 
 Each attempt was extracted with signoff's pex and run at the corners shown (R and C, nominal wiring).
 
@@ -217,7 +373,7 @@ Attempt 3 lowers C but is slower, because C and E swing against each other and t
 (1.08 fF between them). Attempt 4 gains nothing, and neither change was kept. Before the four groups, a floorplan
 with the bias mirror and the latch in one well (and Ih at 2.0 uA) read 7.69 ns at ss and 6.90 ns at tt.
 
-### Attempts on the sizing
+#### Attempts on the sizing
 
 A search of sizings ran on the schematic with the extracted wiring as its allowance, with
 `python benches/explore/run.py --design designs/trig.toml MEASURE --corners tt,ss,ff,sf,fs --set ...`, from
