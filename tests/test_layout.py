@@ -1000,8 +1000,12 @@ def test_the_loads_send_d_and_c_up_through_the_hole(block):
         assert any(leg.x == x + block.placed[1][1].disp.x for leg in legs), name
 
 
+def two_islands():
+    return [mos.device_island("MX", 1000, 350, 2, "D", "G", "S"), mos.device_island("MY", 1000, 350, 2, "C", "G", "S")]
+
+
 def test_a_free_track_keeps_two_neighbours_apart():
-    islands = [mos.device_island("MX", 1000, 350, 2, "D", "G", "S"), mos.device_island("MY", 1000, 350, 2, "C", "G", "S")]
+    islands = two_islands()
     packed = mos.Row("probe", islands, "S", "p", True, order=["S", "D", "C"])
     spaced = mos.Row("probe", islands, "S", "p", True, order=["S", "D", None, "C"])
     assert packed.strip_y["C"] - packed.strip_y["D"] == tech.TRACK_PITCH
@@ -1010,7 +1014,7 @@ def test_a_free_track_keeps_two_neighbours_apart():
 
 @pytest.mark.parametrize("order", [["S", "D"], ["S", "D", "C", "C"], ["S", "D", "C", "X"]])
 def test_a_track_order_that_is_not_the_rows_nets_fails(order):
-    islands = [mos.device_island("MX", 1000, 350, 2, "D", "G", "S"), mos.device_island("MY", 1000, 350, 2, "C", "G", "S")]
+    islands = two_islands()
     with pytest.raises(LayoutError, match="track order"):
         mos.Row("probe", islands, "S", "p", True, order=order)
 

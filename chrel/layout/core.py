@@ -407,20 +407,21 @@ def _free_slot(centre, blocked, span, before, after, partner=()):
     further away, so that the two legs keep apart where the bar leaves room.
     """
     reach = HALF_CUT + tech.LI_LICON_END
-    found = []
+    best = None
     for step in range(0, 4000, tech.GRID):
+        if best is not None and step >= best[0]:
+            break
         for x in (centre - step, centre + step):
             if any(abs(x - other) < PITCH for other in blocked):
                 continue
-            low, high = min(span[0], x - reach), max(span[1], x + reach)
-            if before is not None and low < before:
+            if before is not None and min(span[0], x - reach) < before:
                 continue
-            if after is not None and high > after:
+            if after is not None and max(span[1], x + reach) > after:
                 continue
-            found.append((step + (APART if any(abs(x - other) < APART for other in partner) else 0), x))
-        if found and step > found[0][0] - (APART if found[0][0] >= APART else 0) + APART:
-            break
-    return min(found)[1] if found else None
+            score = step + (APART if any(abs(x - other) < APART for other in partner) else 0)
+            if best is None or score < best[0]:
+                best = (score, x)
+    return best[1] if best else None
 
 
 # WIRING OF THE GAP
@@ -495,11 +496,9 @@ class Gap:
                 hi = min(spans[a][1], spans[b][1])
                 if lo < hi + SIDE:
                     pairs.append((a, b, lo - SIDE, hi + SIDE))
-        shields = {}
-        for index, ring in self.shield_levels.items():
-            for a, b, lo, hi in pairs:
-                x = self._patch(ring, lo, hi)
-                shields.setdefault(index, []).append((min(lo, x - tech.VIA_REACH), max(hi, x + tech.VIA_REACH), x))
+        # each pair's shield on either ring level, reaching a via down to the ring
+        shields = {index: [self._shield(ring, lo, hi) for _, _, lo, hi in pairs]
+                   for index, ring in self.shield_levels.items()}
         cost = {net: [self._cost(net, level) for level in self.levels] for net in nets}
         partners = {}
         for a, b in self.coupled:
@@ -523,18 +522,18 @@ class Gap:
 
         def shielded(chosen):
             used = []
-            for a, b, lo, hi in pairs:
+            for number, (a, b, _, _) in enumerate(pairs):
                 first, second = sorted((chosen[a], chosen[b]))
                 options = [index for index in shields if first < index < second]
                 if not options:
                     return None
-                used.append(options[0])
-            # a shield level must hold no other track across the shield
-            for index in set(used):
-                for slo, shi, _ in shields[index]:
-                    for net, level in chosen.items():
-                        if level == index and spans[net][0] < shi + tech.M2_SPACE and slo < spans[net][1] + tech.M2_SPACE:
-                            return None
+                used.append((options[0], number))
+            # a shield's level holds no other track across the shield
+            for index, number in used:
+                low, high, _ = shields[index][number]
+                for net, level in chosen.items():
+                    if level == index and spans[net][0] < high + tech.M2_SPACE and low < spans[net][1] + tech.M2_SPACE:
+                        return None
             return used
 
         def search(position, chosen, total):
@@ -559,11 +558,8 @@ class Gap:
             return
         self.assignment = {net: self.levels[index] for net, index in best[1][0].items()}
         self.spans = spans
-        for (a, b, lo, hi), index in zip(pairs, best[1][1]):
-            for slo, shi, x in shields[index]:
-                if (slo, shi) == (min(lo, x - tech.VIA_REACH), max(hi, x + tech.VIA_REACH)):
-                    self.shields.append((self.shield_levels[index], slo, shi, x))
-                    break
+        for index, number in best[1][1]:
+            self.shields.append((self.shield_levels[index], *shields[index][number]))
 
     def _cost(self, net, level):
         total = 0
@@ -587,6 +583,11 @@ class Gap:
                 if run > 0:
                     total += run * COUPLING * APART // max(abs(first.x - second.x), PITCH)
         return total
+
+    def _shield(self, ring, lo, hi):
+        """A rail track on a ring bar over lo to hi, stretched to a via down to the bar: (low, high, x)."""
+        x = self._patch(ring, lo, hi)
+        return min(lo, x - tech.VIA_REACH), max(hi, x + tech.VIA_REACH), x
 
     def _patch(self, ring, lo, hi):
         """x of a via down to the ring bar, clear of every leg, nearest the span lo to hi."""
@@ -622,8 +623,12 @@ class Gap:
             elif near != leg.x:
                 drawing.box("met1", min(near, leg.x) - HALF_WIRE, y - tech.VIA_REACH,
                             max(near, leg.x) + HALF_WIRE, y + tech.VIA_REACH)
+        patched = []
         for ring, lo, hi, x in self.shields:
             drawing.box("met2", lo, ring.y - HALF_WIRE, hi, ring.y + HALF_WIRE)
+            if any(ring == other and abs(x - done) < tech.VIA + tech.VIA_SPACE for other, done in patched):
+                continue
+            patched.append((ring, x))
             via1(drawing, x, ring.y)
             drawing.box("met1", x - HALF_WIRE, ring.y - tech.M1_MIN_LENGTH // 2,
                         x + HALF_WIRE, ring.y + tech.M1_MIN_LENGTH // 2)

@@ -125,15 +125,15 @@ class Block:
         return (name, count, drain, gate, self._size(name)[1])
 
     def _islands(self, parts, rail):
-        islands, owners = [], []
-        for names, group, dummies in parts:
+        """Islands of the parts with their dummies, one dummy standing between two parts."""
+        islands = []
+        for _, group, dummies in parts:
             for island in group:
                 for part in (with_dummies(island, rail, DUMMY_LENGTH) if dummies else [island]):
                     if islands and _lone_dummy(islands[-1]) and _lone_dummy(part):
                         continue
                     islands.append(part)
-                    owners.append(names)
-        return islands, owners
+        return islands
 
     def _row(self, tag, parts, rail, **options):
         """One row of parts given as (devices, islands, dummies); every device of a row shares a model flavour."""
@@ -141,7 +141,7 @@ class Block:
         if len(flavour) != 1:
             raise LayoutError(f"{tag}: devices of two models cannot share a row")
         channel, lvt = flavour.pop()
-        islands, _ = self._islands(parts, rail)
+        islands = self._islands(parts, rail)
         return Row(f"{self.design.name}_{tag}", islands, rail, channel, lvt, QUIET, **options)
 
     def _core_row(self, tag, parts, rail, blanks=None):
@@ -170,7 +170,7 @@ class Block:
             kinds = {self._model(name)[1] for name in part[0]}
             if len(kinds) != 1:
                 raise LayoutError(f"{', '.join(part[0])}: devices of two models cannot share an island")
-            islands, _ = self._islands([part], rail)
+            islands = self._islands([part], rail)
             lvt = kinds.pop()
             for island in islands:
                 # a dummy between two parts serves both and takes the flavour of the one before
