@@ -487,7 +487,7 @@ the block drawn with the core (commit 573bd21, `make signoff` in a clone of it).
        binding span.
      - The supply bench takes VIN at the undershoot and, since V1 below, sweeps VIN across the trip points.
        ``bash benches/explore/core_steps.sh 0 1``: with VIN 100 mV below VTH the schematic reads 40.50 to 41.67 uA
-       with the clamp on VDD and 21.81 to 24.06 uA with it fed from A. The undershoot state reads 21.1 to 32.2 uA
+       with the clamp on VDD and 21.80 to 24.06 uA with it fed from A. The undershoot state reads 21.1 to 32.2 uA
        after extraction. Open in trig:spec:supply_current for the state of V1.
    * - D3
      - The mismatch budget underestimated the worst sample's delay (8.53 ns predicted, 9.41 ns measured).
