@@ -7,7 +7,7 @@ from chrel import shaper as shaper_file
 from chrel import spec as spec_file
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "benches" / "trig"
-BENCHES = ("delay", "delay_small", "kickback", "ramp", "supply", "line", "range", "trips")
+BENCHES = ("delay", "delay_small", "kickback", "ramp", "supply", "line", "range", "trips", "window")
 
 # PULSE TIMING
 # The pulse starts 27 ns after VTH has returned from its rest level, so that the block has settled.

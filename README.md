@@ -56,6 +56,7 @@ gain and stops when any differs from the stated value by more than 0.1 %.
 | line | VDD steps of 60 mV in 1 ns, VIN 10 mV below and above VTH | line_flips |
 | range | VIN from 0 V to VDD and back, VTH 20 and 60 mV above the baseline | range_flips, each way |
 | trips | DC sweeps of VIN up and down, and up at VDD -/+ 60 mV | dc_trip_up_mv, dc_trip_down_mv, line_shift_mv |
+| window | not a sign-off bench: DC sweep of VIN with VTH following it, on the schematic, from where M1, M2 and M5 are saturated to where the tail current has fallen to 90 % | window_low_v, window_high_v, window_tail_ua |
 
 The trips deck is not a sign-off bench. tests/test_trips.py runs it with the ramp at tt to cross-check the trip
 points.
@@ -72,6 +73,7 @@ doc/notes/benches.md gives every figure at every corner from the CI run it names
 | `python3 -m chrel benches out/trig [--spec FILE]` | specs/trigger.toml, benches/trig | checks the shaper, then writes the sign-off bench decks into out/trig/benches |
 | `python3 -m chrel wiring out/trig NETLIST [--report REPORT]` | out/trig/design.toml, an extracted netlist, signoff's report.json | the wiring of each internal net against the design's allowance; fails on a net over it |
 | `python3 -m chrel.first MEASURE --corner C [--design FILE] [--no-wiring]` | the design file (designs/trig.toml by default), specs/trigger.toml, benches/first | schematic-level runs under build/first, figures as `name = number` |
+| `python3 benches/models/measure.py DESIGN_FILE [--jobs N] [--only KINDS] [--samples N]` | the design file, specs/trigger.toml, benches/trig | schematic runs of the sign-off decks with the wiring allowance inside the block, under build/models/NAME, and the record tests/cases/models/NAME.toml |
 
 `chrel wiring` also holds the capacitance between C and E, and between F and G, to the design's [coupling] table
 (fF per pair), because these nets swing against each other and a capacitor between them costs about twice its value.
