@@ -147,7 +147,8 @@ def collect(results, samples, limit):
                 for name in ("offset_mv", "hyst_mv", "trip_up_mv", "trip_down_mv")
             }
         if delay:
-            tables["mismatch.delay"] = {"td_od20_ns": [value for result in delay for value in result.figures["td_od20_ns"]]}
+            values = [value for result in delay for value in result.figures["td_od20_ns"]]
+            tables["mismatch.delay"] = {"td_od20_ns": values}
         if ramp and delay and len(seeds) > 1:
             tables["summary"] = runs.summary(
                 seeds, tables["mismatch.ramp"]["offset_mv"], tables["mismatch.ramp"]["hyst_mv"],
@@ -174,7 +175,8 @@ def printed(tables, corners, times):
     lines.append("units: ns, mV, uA; idd sweep is the larger of the two sweeps")
     window = tables.get(f"window.{runs.MISMATCH_CORNER}")
     if window:
-        lines.append(f"window at {runs.MISMATCH_CORNER}: {window['window_low_v']:.4f} to {window['window_high_v']:.4f} V")
+        lines.append(f"window at {runs.MISMATCH_CORNER}: {window['window_low_v']:.4f} to "
+                     f"{window['window_high_v']:.4f} V")
     summary = tables.get("summary")
     if summary:
         lines.append(
@@ -195,7 +197,9 @@ def printed(tables, corners, times):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(
-        prog=SCRIPT, description="schematic runs of a design on the sign-off decks, the record the models are checked against")
+        prog=SCRIPT,
+        description="schematic runs of a design on the sign-off decks, the record the models are checked against",
+    )
     parser.add_argument("design", help="design file")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
     parser.add_argument("--only", help=f"comma-separated kinds of run, from {','.join(KINDS)}; default all")
