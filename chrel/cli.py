@@ -65,6 +65,16 @@ def _tables(args):
     mismatch.build(spec, args.out, jobs=jobs)
 
 
+def _size(args):
+    from chrel import size
+
+    if args.design is None:
+        raise size.SizeError("the search over sizings is not built yet; give a sizing with --design FILE")
+    spec = spec_file.load(args.spec)
+    shaper = shaper_file.load(args.spec)
+    size.run(spec, shaper, args.design, args.topology, args.tables, args.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="chrel")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -96,11 +106,22 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, help="ngspice processes at once, default the cores this process may use")
     command.set_defaults(run=_tables)
 
+    command = commands.add_parser("size", help="predict a sizing's figures at every corner from the device tables")
+    command.add_argument("spec")
+    command.add_argument("--topology", required=True, choices=sorted(design_file.TOPOLOGIES))
+    command.add_argument("--design", help="the sizing to evaluate")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="out", help="predicted.toml goes into OUT/NAME")
+    command.set_defaults(run=_size)
+
     args = parser.parse_args(argv)
+    from chrel import size
+    from chrel.models import devices as model_devices
+
     try:
         return args.run(args) or 0
     except (design_file.DesignError, benches.BenchError, shaper_file.ShaperError, spec_file.SpecError, tables.TableError,
-            mismatch.MismatchError) as error:
+            mismatch.MismatchError, size.SizeError, model_devices.ModelError) as error:
         print(f"chrel: {error}", file=sys.stderr)
         return 2
 

@@ -45,11 +45,14 @@ DEVICES = {
         (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0), 0.0,
     ),
     "nfet_03v3_nvt": Device("n", (0.42, 0.7, 1.0, 2.0, 4.0, 8.0), (0.5, 0.55, 0.595, 0.6, 0.7, 0.8, 0.9), -0.6),
+    # standard-Vt devices of the output chain and the clamp, at the short lengths they are drawn at
+    "nfet_01v8": Device("n", (0.42, 1.0, 2.0, 3.0, 5.0), (0.15, 0.18, 0.25, 0.5, 1.0), 0.0),
+    "pfet_01v8": Device("p", (0.42, 1.0, 2.0, 3.0, 5.0), (0.15, 0.18, 0.25, 0.5, 1.0), 0.0),
 }
 VGS_STEP = 0.01
 VGS_TOP = 1.2
 VDS = (0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2)
-VSB = (0.0, 0.2, 0.4, 0.6)
+VSB = (0.0, 0.2, 0.4, 0.6, 0.8)
 
 # operating-point vectors, read as magnitudes except the capacitances, which keep ngspice's sign
 SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgd", "cdg", "cdd", "capbd", "cgso", "cgdo", "cgbo")
