@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import stat
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -113,6 +114,136 @@ def test_block_is_never_written_under_out():
 def test_missing_or_garbled_design_fails(tmp_path, name, message):
     with pytest.raises(design_file.DesignError, match=message):
         runs.allowance_netlist(CASES / name, tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+# CHANGES
+def devices_of(text):
+    """The device lines of a block as {name: words after the name}, and the gate sources by their device."""
+    lines = [line.split() for line in text.splitlines()]
+    devices = {words[0][1:]: words[1:] for words in lines if words[0].startswith("X")}
+    sources = {words[0][len("Vshift_"):]: words[1:] for words in lines if words[0].startswith("Vshift_")}
+    return devices, sources
+
+
+def test_set_changes_sizes_and_models():
+    design = design_file.load(DESIGN)
+    changed, terminals = runs.changed(design, ["M14.w=3", "M5.nf=18", "M10.l=1", "M28.model=pfet_01v8_lvt",
+                                               "M28.l=0.35", "M14.w=3.5"])
+    assert changed.devices["M14"].w == 3.5
+    assert changed.devices["M5"].nf == 18
+    assert changed.devices["M10"].l == 1.0
+    assert (changed.devices["M28"].model, changed.devices["M28"].l) == ("pfet_01v8_lvt", 0.35)
+    assert terminals == design.module.TERMINALS
+    assert design.devices["M14"].w == 4.0
+    untouched = set(design.devices) - {"M14", "M5", "M10", "M28"}
+    assert all(changed.devices[name] == design.devices[name] for name in untouched)
+
+
+def test_set_moves_and_drops_devices(tmp_path):
+    design, terminals = runs.changed(design_file.load(DESIGN), ["M21.net=VDD,VCL,C,VSS", "M12.drop=1", "M13.drop=1"])
+    assert terminals["M21"] == ("VDD", "VCL", "C", "VSS")
+    assert "M12" not in terminals and "M13" not in terminals
+    text = runs.allowance_netlist(design, tmp_path, terminals=terminals).read_text()
+    devices, _ = devices_of(text)
+    assert list(devices) == [name for name in design.module.TERMINALS if name not in ("M12", "M13")]
+    assert devices["M21"][:4] == ["VDD", "VCL", "C", "VSS"]
+    assert devices["M30"][:4] == list(design.module.TERMINALS["M30"])
+
+
+@pytest.mark.parametrize(
+    "setting, message",
+    [
+        ("M99.w=1", "no device M99"),
+        ("M6.size=1", "unknown field size"),
+        ("M6.w=1x", "w must be a positive number"),
+        ("M6.l=0", "l must be a positive number"),
+        ("M6.w=nan", "w must be a positive number"),
+        ("M6.nf=0", "nf must be a whole number"),
+        ("M6.nf=1.5", "nf must be a whole number"),
+        ("M6.model=nfet_01v8_lvt", "no p-channel model"),
+        ("M6.model=nokit", "no p-channel model"),
+        ("M14.w=0.415", "M14 has a finger width of 0.415 um, below 0.42 um"),
+        ("M17.l=0.345", "M17 is 0.345 um long, below 0.35 um for pfet_01v8_lvt"),
+        ("M26.model=pfet_01v8_lvt", "M26 is 0.15 um long, below 0.35 um"),
+        ("M12.net=E,C,H", "four net names"),
+        ("M12.net=E,C,H,1V", "four net names"),
+        ("M12.drop=yes", "drop takes the value 1"),
+        ("M12", "is not DEVICE.FIELD=VALUE"),
+        ("M12.w=", "is not DEVICE.FIELD=VALUE"),
+    ],
+)
+def test_bad_setting_fails(setting, message):
+    with pytest.raises(runs.RunError, match=message):
+        runs.changed(design_file.load(DESIGN), [setting])
+
+
+def test_settings_just_inside_the_limits_pass():
+    design, _ = runs.changed(design_file.load(DESIGN), ["M14.w=0.42", "M17.l=0.35", "M6.nf=1"])
+    assert (design.devices["M14"].w, design.devices["M17"].l, design.devices["M6"].nf) == (0.42, 0.35, 1)
+
+
+def test_a_dropped_device_takes_no_further_setting():
+    with pytest.raises(runs.RunError, match="no device M12"):
+        runs.changed(design_file.load(DESIGN), ["M12.drop=1", "M12.w=1"])
+
+
+def test_caps_replace_and_add_to_the_wiring():
+    design = design_file.load(DESIGN)
+    own = runs.rewired(design, {"C": 8.0, "E": 0.0})
+    assert own.wiring == dict(design.wiring, C=8.0, E=0.0)
+    assert own.coupling == design.coupling
+    targets = runs.rewired(design, {"C": 8.0}, own=False)
+    assert targets.wiring == dict(dict.fromkeys(design.wiring, 0.0), C=8.0)
+    assert set(targets.coupling.values()) == {0.0}
+    assert design.wiring["C"] == 9.0
+
+
+@pytest.mark.parametrize(
+    "caps, message",
+    [({"OUT": 1.0}, "OUT: not a wired net"), ({"Q": 1.0}, "Q: not a wired net"), ({"C": -0.001}, "0 fF or more")],
+)
+def test_cap_off_the_wired_nets_or_below_zero_fails(caps, message):
+    with pytest.raises(runs.RunError, match=message):
+        runs.rewired(design_file.load(DESIGN), caps)
+
+
+def test_caps_and_no_wiring_in_the_block(tmp_path):
+    design = runs.rewired(design_file.load(DESIGN), {"C": 8.0, "VCL": 0.5}, own=False)
+    found, _ = split(runs.allowance_netlist(design, tmp_path).read_text())
+    assert sorted(found) == [("wire_C", "C", "VSS", 8.0), ("wire_VCL", "VCL", "VSS", 0.5)]
+
+
+@pytest.mark.parametrize("item", ["C9", "C=9f", "=9", "C=nan", "C=inf", "9=C", "C=9=1"])
+def test_garbled_pair_fails(item):
+    with pytest.raises(runs.RunError, match=f"--cap '{re.escape(item)}' is not NAME=NUMBER"):
+        runs.pairs([item], "--cap")
+
+
+def test_pairs_and_a_name_given_twice():
+    assert runs.pairs(["C=9", "M1=-2.5", "vin_under=2.7e-1"], "--cap") == {"C": 9.0, "M1": -2.5, "vin_under": 0.27}
+    with pytest.raises(runs.RunError, match="--shift gives M1 twice"):
+        runs.pairs(["M1=1", "M1=2"], "--shift")
+
+
+def test_shift_raises_the_threshold_of_pmos_and_nmos(tmp_path):
+    design = design_with(name="trig_other")
+    text = runs.allowance_netlist(design, tmp_path, shifts={"M1": 20.6, "M21": 30.0}).read_text()
+    assert text.splitlines()[1] == ".subckt trig VDD VSS VIN VTH IBIAS OUT"
+    devices, sources = devices_of(text)
+    assert devices["M1"][:4] == ["A", "shift_m1", "S", "VDD"]
+    assert sources["m1"] == ["shift_m1", "VIN", "0.0206"]
+    assert devices["M21"][1] == "shift_m21"
+    assert sources["m21"] == ["shift_m21", "VCL", "-0.03"]
+    assert len(sources) == 2
+    assert [line for line in text.splitlines() if line.startswith("XM2 ")][0].split()[2] == "VTH"
+
+
+@pytest.mark.parametrize("settings", [[], ["M21.drop=1"]])
+def test_shift_of_a_device_the_block_lacks_fails(tmp_path, settings):
+    design, terminals = runs.changed(design_file.load(DESIGN), settings)
+    with pytest.raises(runs.RunError, match="no device M99 to shift|no device M21 to shift"):
+        runs.allowance_netlist(design, tmp_path, terminals=terminals, shifts={"M99" if not settings else "M21": 1.0})
     assert not list(tmp_path.iterdir())
 
 
@@ -236,6 +367,41 @@ def test_may_fail_of_a_missing_or_garbled_configuration_fails(tmp_path):
     wrong.write_text("[[bench]]\nname = 'delay'\nmay_fail = 'td_od20_ns'\n")
     with pytest.raises(runs.RunError, match="must be a list"):
         runs.may_fail("delay", wrong)
+
+
+def test_line_deck_must_print_both_of_its_counts(tmp_path, monkeypatch, kit):
+    fake_ngspice(tmp_path, monkeypatch, {"trig line:": 'echo "line_flips = 0"'})
+    decks = runs.build_decks(tmp_path / "build", SPEC, ("line",))
+    block = runs.allowance_netlist(DESIGN, tmp_path / "block")
+    with pytest.raises(runs.RunError, match="line_flips printed 1 times, expected 2"):
+        runs.run_all([runs.Run("line", "tt")], block, decks, spec_file.load(SPEC), tmp_path / "runs", 1)
+
+
+def test_crossing_takes_its_own_supply_and_temperature(tmp_path, monkeypatch, setup):
+    fake_ngspice(tmp_path, monkeypatch, {"trig ramp:": RAMP})
+    decks, block, spec, root = setup
+    run = runs.Run("ramp", "ff", 2, (("span", 0.05),), vdd=1.14, temp=85)
+    assert run.label == "ramp/ff_1.14V_85C_seed2/span=0.05"
+    runs.run_all([run], block, decks, spec, root, 1)
+    deck = (root / run.label / "deck.spice").read_text().splitlines()
+    assert deck[1].endswith(" ff_mm") and ".temp 85" in deck and ".param vdd=1.14" in deck
+    assert deck[-2] == ".param span=0.05"
+    assert runs.corner_of(spec, runs.Run("ramp", "ff", vdd=0.001))["vdd"] == 0.001
+
+
+@pytest.mark.parametrize(
+    "vdd, temp, message",
+    [
+        (0.0, None, "vdd must be positive"),
+        (-1.2, None, "vdd must be positive"),
+        (math.nan, None, "vdd must be a number"),
+        (None, True, "temp must be a number"),
+        (None, math.inf, "temp must be a number"),
+    ],
+)
+def test_crossing_with_a_bad_supply_or_temperature_fails(vdd, temp, message):
+    with pytest.raises(runs.RunError, match=message):
+        runs.corner_of(spec_file.load(SPEC), runs.Run("ramp", "tt", vdd=vdd, temp=temp))
 
 
 # SUMMARY
@@ -418,6 +584,166 @@ def test_measure_refuses_bad_options(capsys, argv, message):
 def test_measure_of_a_garbled_design_fails(capsys):
     assert measure.main([str(CASES / "design_garbled.toml")]) == 2
     assert "design_garbled.toml: not valid TOML" in capsys.readouterr().err
+
+
+# COMMAND
+def test_plan_of_nominal_runs_and_of_samples():
+    nominal = runs.plan(("delay", "ramp"), ("tt", "fs"))
+    assert [run.label for run in nominal] == ["delay/tt", "delay/fs", "ramp/tt", "ramp/fs"]
+    sampled = runs.plan(("ramp",), ("tt",), 3, (("span", 0.05),), 1.14, 85)
+    assert [run.seed for run in sampled] == [1, 2, 3]
+    assert {(run.params, run.vdd, run.temp) for run in sampled} == {((("span", 0.05),), 1.14, 85)}
+
+
+@pytest.mark.parametrize(
+    "samples, least, greatest",
+    [([(1, 4.0), (2, 7.5), (3, 5.0)], (4.0, 1), (7.5, 2)), ([(1, 7.5), (2, 4.0), (3, 5.0)], (4.0, 2), (7.5, 1))],
+)
+def test_spread_picks_the_least_and_greatest_in_either_order(samples, least, greatest):
+    found = runs.spread(samples)
+    assert (found["least"], found["least_seed"]) == least
+    assert (found["greatest"], found["greatest_seed"]) == greatest
+    assert found["mean"] == pytest.approx(5.5)
+    assert found["sigma"] == pytest.approx(math.sqrt(3.25))
+
+
+def test_spread_of_one_sample_fails():
+    with pytest.raises(runs.RunError, match="two samples or more"):
+        runs.spread([(1, 4.0)])
+
+
+@pytest.mark.parametrize(
+    "values, row, count",
+    [
+        ([6.0, 6.001, 5.999], {"max": 6.0}, 1),
+        ([3.0, 2.999, 12.0, 12.001], {"min": 3.0, "max": 12.0}, 2),
+        ([-15.0, -15.001], {"min": -15.0}, 1),
+    ],
+)
+def test_outside_counts_values_just_past_the_limits(values, row, count):
+    assert runs.outside(values, row) == count
+
+
+def result(bench, corner, figures, seed=None):
+    return runs.Result(runs.Run(bench, corner, seed), figures)
+
+
+def test_report_of_nominal_runs():
+    lines = runs.report([
+        result("delay", "tt", {"td_od20_ns": [4.74908, 4.5], "tin1": [33.9]}),
+        result("delay_small", "sf", {"td_od10_ns": [9.5], "rest_od10": [0.0]}),
+        result("line", "ss", {"line_flips": [0.0, 1.0]}),
+    ], spec_file.load(SPEC))
+    assert lines[:3] == ["delay/tt td_od20_ns = 4.74908 4.5", "delay_small/sf td_od10_ns = 9.5",
+                         "delay_small/sf td_od5_ns not measured"]
+    assert "delay_small/sf td_od30_ns not measured" in lines
+    assert lines[-1] == "line/ss line_flips = 0 1"
+    assert not any("tin1" in line or "rest_od10" in line for line in lines)
+
+
+def test_report_of_samples_counts_each_row():
+    results = [result("delay", "tt", {"td_od20_ns": [5.0 + seed, 4.0]}, seed) for seed in (3, 1, 2)]
+    # one sample just past the low end of the offset and hysteresis rows
+    results += [result("ramp", "tt", {"offset_mv": [-16.001 + seed], "hyst_mv": [1.999 + seed]}, seed)
+                for seed in (1, 2, 3)]
+    results += [result("delay_small", "tt", {"td_od5_ns": [9.0]} if seed == 2 else {}, seed) for seed in (1, 2, 3)]
+    lines = runs.report(results, spec_file.load(SPEC))
+    assert lines[0].startswith("delay/tt, 3 samples td_od20_ns: mean 5.5, sigma ")
+    assert "least 4 (seed 3), greatest 8 (seed 3)" in lines[0]
+    assert lines[0].endswith(", 2 of 6 outside delay_od20 (max 6)")
+    assert lines[1].endswith(", 1 of 3 outside offset (-15 to 15)")
+    assert "mean -/+ 3 sigma -17.001 / -11.001" in lines[1]
+    assert lines[2].endswith(", 1 of 3 outside hysteresis (3 to 12)")
+    assert "delay_small/tt, 3 samples td_od5_ns: 9 on seed 2 alone" in lines
+    assert "delay_small/tt, 3 samples td_od5_ns: not measured on 2" in lines
+    assert "delay_small/tt, 3 samples td_od10_ns: not measured on any" in lines
+
+
+SUPPLY = ('printf "idd_low_ua = 31.5\\nidd_high_ua = 36\\nidd_sweep_ua = 42.25\\nidd_sweep_ua = 41\\n'
+          'idd_ua = 42.25\\nidd_under_ua = 27.5\\nidd_under_ua = 22.5\\n"')
+
+
+def test_command_runs_a_changed_design(tmp_path, monkeypatch, kit, capsys):
+    fake_ngspice(tmp_path, monkeypatch, {"trig ramp:": RAMP, "trig supply:": SUPPLY})
+    build = tmp_path / "build"
+    argv = [str(DESIGN), "ramp,supply", "--corners", "tt,fs", "--set", "M21.net=VDD,VCL,C,VSS", "--set", "M14.w=3",
+            "--no-wiring", "--cap", "C=8", "--shift", "M1=2", "--param", "vin_under=0.27", "--vdd", "1.14",
+            "--jobs", "2", "--build", str(build)]
+    assert runs.main(argv) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == f"python3 -m chrel.runs: 4 runs of trig, 2 at once, under {build}"
+    assert "ramp/tt_1.14V/vin_under=0.27 offset_mv = -1.5" in out
+    assert "supply/fs_1.14V/vin_under=0.27 idd_sweep_ua = 42.25 41" in out
+
+    block = (build / "block" / "trig.spice").read_text()
+    devices, sources = devices_of(block)
+    assert devices["M21"][:4] == ["VDD", "VCL", "C", "VSS"] and "W=3" in devices["M14"]
+    assert sources == {"m1": ["shift_m1", "VIN", "0.002"]}
+    assert split(block)[0] == [("wire_C", "C", "VSS", 8.0)]
+    deck = (build / "runs" / "supply" / "fs_1.14V" / "vin_under=0.27" / "deck.spice").read_text().splitlines()
+    assert ".param vdd=1.14" in deck and deck[-2] == ".param vin_under=0.27"
+
+
+def test_command_of_samples(tmp_path, monkeypatch, kit, capsys):
+    fake_ngspice(tmp_path, monkeypatch, {"trig ramp:": RAMP})
+    assert runs.main([str(DESIGN), "ramp", "--samples", "2", "--jobs", "2", "--build", str(tmp_path / "build")]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[1].startswith("ramp/tt, 2 samples offset_mv: mean -1.5, sigma 0,")
+    deck = (tmp_path / "build" / "runs" / "ramp" / "tt_seed2" / "deck.spice").read_text()
+    assert ".option seed=2" in deck
+
+
+@pytest.mark.parametrize(
+    "argv, message",
+    [
+        ([str(DESIGN), "delay,nothere"], "unknown bench nothere"),
+        ([str(DESIGN), "ramp", "--samples", "1"], "--samples must be 0, or 2 or more"),
+        ([str(DESIGN), "ramp", "--samples", "-1"], "--samples must be 0, or 2 or more"),
+        ([str(DESIGN), "ramp", "--corners", "tt,nokit"], "unknown corner 'nokit'"),
+        ([str(DESIGN), "ramp", "--set", "M99.w=1"], "no device M99"),
+        ([str(DESIGN), "ramp", "--cap", "OUT=1"], "OUT: not a wired net"),
+        ([str(DESIGN), "ramp", "--shift", "M99=1"], "no device M99 to shift"),
+        ([str(DESIGN), "ramp", "--param", "span"], "--param 'span' is not NAME=NUMBER"),
+        ([str(DESIGN), "ramp", "--param", "nothere=1"], "no parameter nothere to override"),
+        ([str(DESIGN), "ramp", "--jobs", "0"], "jobs must be a whole number"),
+        ([str(CASES / "design_garbled.toml"), "ramp"], "design_garbled.toml: not valid TOML"),
+        ([str(CASES / "nothere.toml"), "ramp"], "nothere.toml: no such design file"),
+        ([str(DESIGN), "ramp", "--spec", str(CASES / "nothere.toml")], "nothere.toml: no such file"),
+    ],
+)
+def test_command_refuses_bad_input(tmp_path, monkeypatch, kit, capsys, argv, message):
+    fake_ngspice(tmp_path, monkeypatch, {"trig ramp:": RAMP})
+    assert runs.main([*argv, "--build", str(tmp_path / "build")]) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_command_fails_on_a_failed_run(tmp_path, monkeypatch, kit, capsys):
+    fake_ngspice(tmp_path, monkeypatch, {"trig ramp:": 'echo "offset_mv = 1"'})
+    assert runs.main([str(DESIGN), "ramp", "--build", str(tmp_path / "build")]) == 2
+    assert "no figure hyst_mv" in capsys.readouterr().err
+
+
+# CORE STEPS
+def test_core_steps_run_each_step_at_the_targets(tmp_path, monkeypatch, kit):
+    fake_ngspice(tmp_path, monkeypatch, {"trig delay:": DELAY, "trig ramp:": RAMP, "trig supply:": SUPPLY})
+    build = tmp_path / "steps"
+    env = dict(os.environ, BUILD=str(build), JOBS="2")
+    done = subprocess.run(["bash", str(ROOT / "benches" / "explore" / "core_steps.sh"), "0", "5"], env=env,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    out = done.stdout.splitlines()
+    assert out[0] == "STEP 0" and "STEP 5" in out
+    assert "delay/fs td_od20_ns = 4.5 4.25" in out
+    assert sum(line.startswith("supply/tt/vin_under=0.27 ") for line in out) == 2 * 5
+
+    targets = {"S": 37.5, "A": 24, "B": 24, "N": 21, "C": 8, "D": 6, "H": 7.5, "E": 6, "VCL": 8, "X": 3, "F": 5, "G": 5}
+    for step in ("step0", "step5", "step0_far"):
+        block = (build / step / "block" / "trig.spice").read_text()
+        assert sorted(split(block)[0]) == sorted((f"wire_{net}", net, "VSS", value) for net, value in targets.items())
+    first, last = (devices_of((build / step / "block" / "trig.spice").read_text())[0] for step in ("step0", "step5"))
+    assert first["M21"][:4] == ["VDD", "VCL", "C", "VSS"] and "W=3" in first["M17"]
+    assert last["M21"][:4] == ["A", "VCL", "C", "VSS"]
+    assert last == devices_of(runs.allowance_netlist(DESIGN, tmp_path / "plain").read_text())[0]
 
 
 # WINDOW DECK, ON A STAND-IN KIT

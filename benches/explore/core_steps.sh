@@ -1,12 +1,16 @@
 #!/bin/bash
-# Runs the speed and clamp changes of the decision core one after another, each at the five corners with every
+# Runs the clamp and speed steps of the decision core, each at the five corners on the sign-off decks with every
 # internal net at its wiring target, and prints each step's figures. Usage: bash benches/explore/core_steps.sh [STEP...]
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 export OMP_NUM_THREADS=1
+JOBS=${JOBS:-4}
+BUILD=${BUILD:-build/core_steps}
 
 # WIRING TARGETS, FF
-TARGETS="--cap S=37.5 --cap A=24 --cap B=24 --cap N=21 --cap C=8 --cap D=6 --cap H=7.5 --cap E=6 --cap VCL=8 --cap X=3 --cap F=5 --cap G=5"
+# The check holds the nets at their targets and leaves the coupling out, so the design's own tables are dropped.
+TARGETS="--no-wiring --cap S=37.5 --cap A=24 --cap B=24 --cap N=21 --cap C=8 --cap D=6 --cap H=7.5 --cap E=6 --cap VCL=8
+  --cap X=3 --cap F=5 --cap G=5"
 
 # STEPS FROM THE DRAWN BLOCK, EACH ADDING ONE CHANGE
 declare -A STEPS=(
@@ -18,16 +22,15 @@ declare -A STEPS=(
   [5]=""
 )
 
+# VIN 100 mV below the lower VTH, in place of the supply bench's undershoot state
+FAR_BELOW=0.27
+
 steps=("$@")
 if [ ${#steps[@]} -eq 0 ]; then steps=(0 1 2 3 4 5); fi
 for step in "${steps[@]}"; do
-  for corner in tt ss ff sf fs; do
-    python3 benches/explore/run.py --design designs/trig.toml $TARGETS ${STEPS[$step]} delay,supply,ramp \
-      --corners "$corner" --tag "core_step${step}_$corner" > "build/explore/core_step${step}_$corner.txt" 2>&1 &
-  done
-  wait
-  for corner in tt ss ff sf fs; do
-    echo "step $step $(grep -E '^[a-z]+\.(td_[12]pe_od20_ns|idd_low_ua|idd_high_ua|idd_farlow_ua|offset_mv|hyst_mv) ' \
-      "build/explore/core_step${step}_$corner.txt" | tr '\n' ' ')"
-  done
+  echo "STEP $step"
+  python3 -m chrel.runs designs/trig.toml delay,ramp,supply --corners tt,ss,ff,sf,fs $TARGETS ${STEPS[$step]} \
+    --jobs "$JOBS" --build "$BUILD/step$step"
+  python3 -m chrel.runs designs/trig.toml supply --corners tt,ss,ff,sf,fs $TARGETS ${STEPS[$step]} \
+    --param vin_under=$FAR_BELOW --jobs "$JOBS" --build "$BUILD/step${step}_far"
 done

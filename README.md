@@ -72,15 +72,20 @@ doc/notes/benches.md gives every figure at every corner from the CI run it names
 | `python3 -m chrel layout out/trig` | out/trig/design.toml | out/trig/trig.gds, prints the bounding-box area |
 | `python3 -m chrel benches out/trig [--spec FILE]` | specs/trigger.toml, benches/trig | checks the shaper, then writes the sign-off bench decks into out/trig/benches |
 | `python3 -m chrel wiring out/trig NETLIST [--report REPORT]` | out/trig/design.toml, an extracted netlist, signoff's report.json | the wiring of each internal net against the design's allowance; fails on a net over it |
-| `python3 -m chrel.first MEASURE --corner C [--design FILE] [--no-wiring]` | the design file (designs/trig.toml by default), specs/trigger.toml, benches/first | schematic-level runs under build/first, figures as `name = number` |
+| `python3 -m chrel.runs DESIGN_FILE BENCHES [--corners LIST] [--samples N] [--set DEVICE.FIELD=VALUE] [--cap NET=FF] [--no-wiring] [--shift DEVICE=MV] [--param NAME=VALUE] [--vdd V] [--temp T] [--jobs N]` | the design file, specs/trigger.toml, benches/trig | schematic runs of the sign-off decks with the wiring allowance inside the block, under build/runs/NAME, each figure of a run or its spread over the samples |
 | `python3 benches/models/measure.py DESIGN_FILE [--jobs N] [--only KINDS] [--samples N]` | the design file, specs/trigger.toml, benches/trig | schematic runs of the sign-off decks with the wiring allowance inside the block, under build/models/NAME, and the record tests/cases/models/NAME.toml |
 
 `chrel wiring` also holds the capacitance between C and E, and between F and G, to the design's [coupling] table
 (fF per pair), because these nets swing against each other and a capacitor between them costs about twice its value.
 
-The runs of `chrel.first` add the design's [wiring] table (fF per internal net) as one capacitor to ground per net
-in the bench deck, never in the block netlist. `--no-wiring` leaves it out, and so does a run on an extracted netlist
-(`--netlist`), which carries its own.
+The runs of `chrel.runs` put the design's [wiring] table (fF per internal net) inside a copy of the block, as one
+capacitor to VSS per net and one across each pair of its [coupling] table. `--no-wiring` leaves both tables out, and
+`--cap` sets the wiring of one net. `--set` changes a device before the block is written (model, w, l, nf, net or
+drop), and `--shift` raises the threshold of one device by a source in series with its gate. The copies serve
+exploration only and never reach the sign-off tool.
+
+`bash benches/explore/core_steps.sh` runs the speed and clamp steps of the decision core at the five corners with
+every internal net at its wiring target, which is the check that the targets of the core must pass.
 
 ## Device tables
 
