@@ -10,8 +10,9 @@ WORST_SAMPLE = 2.54
 MISMATCH_CORNER = "tt"
 
 
-def evaluate(design, spec, shaper, tables, names=None):
-    """Predicted figures of design: {"corners": {name: figures}, "mismatch": figures, "area_um2": value}."""
+def evaluate(design, spec, shaper, tables, names=None, worst_sample=WORST_SAMPLE):
+    """Predicted figures of design: {"corners": {name: figures}, "mismatch": figures, "area_um2": value}; the worst
+    mismatch sample's rising trip sits worst_sample sigma above the mean."""
     names = list(names or spec.corners)
     bench = spec.bench
     pulses = delay.pulses(spec, shaper)
@@ -46,7 +47,7 @@ def evaluate(design, spec, shaper, tables, names=None):
     if MISMATCH_CORNER in blocks:
         block = blocks[MISMATCH_CORNER]
         spread = offset.offset(block, tables.pelgrom, ramp_vth)
-        shift = WORST_SAMPLE * spread["sigma"]
+        shift = worst_sample * spread["sigma"]
         worst_delay = max(delay.delay(block, pulse, trip_shift=shift, load_f=load) for pulse in pulses)
         least, most, figure = offset.limits(spread["mean"], spread["sigma"])
         mismatch = {
@@ -57,6 +58,7 @@ def evaluate(design, spec, shaper, tables, names=None):
             "offset_mv": figure * 1e3,
             "hyst_sigma_mv": spread["hysteresis_sigma"] * 1e3,
             "td_od20_worst_ns": worst_delay * 1e9,
+            "worst_sample_sigma": worst_sample,
             "shares_mv": {name: value * 1e3 for name, value in spread["shares"].items()},
         }
     return {"corners": found, "mismatch": mismatch, "area_um2": area.area_um2(design)}

@@ -20,6 +20,7 @@ SMALL_VDS = 0.05  # V, |VDS| of a switch that is fully on, the table's lowest
 FLOOR = 1e-3  # V, lowest level of a load node
 FALLING_E = 0.2  # V, E as the latch fires on the falling trip, where M14 leaves its triode region
 H_DROP = 0.15  # V, M12's drop from H to E at the rising trip (0.15 to 0.18 V in the ramp runs at tt, ss and ff)
+REST_GUESS = 0.45  # V, where the search for C's rest level starts
 REST_FLOOR = 0.2  # V, below which C never rests: the clamp there carries more than the whole tail
 
 
@@ -79,8 +80,9 @@ def _bisect(function, low, high, where, tolerance=1e-7):
     return 0.5 * (low + high)
 
 
-def _near(function, guess, low, high, where, tolerance=1e-7):
-    """Root of an increasing function near guess by secant steps, falling back on _bisect over [low, high]."""
+def _near(function, guess, low, high, where, tolerance=1e-7, confirm=True):
+    """Root of an increasing function near guess by secant steps, falling back on _bisect over [low, high];
+    confirm=False skips the check of the crossing, for a function that rises everywhere."""
     x0 = min(max(guess, low), high)
     x1 = min(x0 + 1e-3, high) if x0 < high else x0 - 1e-3
     f0, f1 = function(x0), function(x1)
@@ -93,7 +95,7 @@ def _near(function, guess, low, high, where, tolerance=1e-7):
         if abs(x2 - x1) < tolerance:
             # an increasing function crosses upward here; a crossing the other way is a root of a piece that the
             # device tables cut off, so the bracket is searched instead
-            if function(max(x2 - CHECK, low)) <= 0 <= function(min(x2 + CHECK, high)):
+            if not confirm or function(max(x2 - CHECK, low)) <= 0 <= function(min(x2 + CHECK, high)):
                 return x2
             break
         x0, f0 = x1, f1
@@ -110,6 +112,7 @@ class Block:
         self.vdd = vdd
         self.shift = shift or {}
         self._levels = {}
+        self._trips = {}
         self.where = f"{design.source}: corner {corner.name}"
         self.reference = self.diode("MB", design.bias["ibias_ua"] * 1e-6)
         self.bleed_gate = self.diode("M18", self.mirror("M7", SWING_VDS))
@@ -187,7 +190,7 @@ class Block:
             return i1 + i2 - self.tail(vs)
 
         vs = _near(excess, max(vin, vth) + START_PAIR, max(vin, vth, 0.0), self.vdd - SMALL_VDS,
-                   f"{self.where}: tail node S")
+                   f"{self.where}: tail node S", 1e-6, confirm=False)
         excess(vs)
         va, vb, i1, i2, i3, i4 = (found[key] for key in ("va", "vb", "i1", "i2", "i3", "i4"))
         clamp = self.clamp(vc, va) if clamped else 0.0
@@ -229,7 +232,7 @@ class Block:
         if excess(FLOOR) >= 0:
             node = FLOOR
         else:
-            node = _near(excess, level, FLOOR, vs, f"{self.where}: node of {load}", 1e-6)
+            node = _near(excess, level, FLOOR, vs, f"{self.where}: node of {load}", 1e-5, confirm=False)
         return node, self.current(pair, drive, vs - node, body), self.current(load, node, node)
 
     # NODE C
@@ -256,17 +259,27 @@ class Block:
             vc = self.vgs_for("M14", self.mirror("M15", self.vdd - level) + ih, level)
         return vc
 
+    def balance(self, vth, delta, rising):
+        """Net current into C at the level of a trip point, with VIN at VTH plus delta, A; M13 adds Ih on the
+        falling side."""
+        extra = 0.0 if rising else self.ih(self.high_h())
+        return self.split(vth + delta, vth, self.trip_level(rising)).into_c + extra
+
     def trip(self, vth, rising):
         """VIN less VTH at the rising or falling trip point, V; nan where node C finds no balance near VTH."""
-        vc = self.trip_level(rising)
-        extra = 0.0 if rising else self.ih(self.high_h())
+        key = (vth, rising)
+        if key in self._trips:
+            return self._trips[key]
 
         def balance(delta):
-            return self.split(vth + delta, vth, vc).into_c + extra
+            return self.balance(vth, delta, rising)
 
         if balance(-TRIP_SPAN) > 0 or balance(TRIP_SPAN) < 0:
+            self._trips[key] = math.nan
             return math.nan
-        return _bisect(balance, -TRIP_SPAN, TRIP_SPAN, f"{self.where}: trip point")
+        self._trips[key] = _near(balance, 0.0, -TRIP_SPAN, TRIP_SPAN, f"{self.where}: trip point", 1e-6)
+        return self._trips[key]
+
 
     def high_h(self):
         """Level of H in the high state, where M13 carries Ih with its gate E at ground."""
@@ -332,4 +345,4 @@ class Block:
         top = min(self.clamp_gate, tables.VSB[-1]) - 1e-3
         if excess(top) < 0:
             return top
-        return _bisect(excess, REST_FLOOR, top, f"{self.where}: rest level of C", 1e-4)
+        return _near(excess, REST_GUESS, REST_FLOOR, top, f"{self.where}: rest level of C", 1e-4)

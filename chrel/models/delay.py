@@ -13,7 +13,7 @@ OVERDRIVE = 0.020  # V, peak above VTH
 COUNTS = (1, 2)  # photoelectrons
 TIME_STEP = 10e-12
 TIME_SPAN = 60e-9  # after the pulse starts, far past the peak
-DRIVE_POINTS = 48  # samples of the drive into C between the baseline and the peak
+DRIVE_POINTS = 20  # samples of the drive into C between the baseline and the peak
 CLAMP_POINTS = 24  # levels of C at which the clamp current is read
 SINK_POINTS = 61  # levels of C at which M14 is read
 

@@ -22,12 +22,19 @@ def sigma_vth(design, pelgrom, name):
 
 
 def weights(block, vth):
-    """Input-referred shift of the rising and falling trip points per volt of each device's |Vth|, {name: (up, down)}."""
+    """Input-referred shift of the rising and falling trip points per volt of each device's |Vth|, {name: (up, down)},
+    from the change of C's balance that each shift makes at the nominal trip point over the balance's slope."""
     base = (block.trip(vth, True), block.trip(vth, False))
+    slopes = [(block.balance(vth, delta + STEP, rising) - block.balance(vth, delta - STEP, rising)) / (2 * STEP)
+              for delta, rising in zip(base, (True, False))]
+    nominal = [block.balance(vth, delta, rising) for delta, rising in zip(base, (True, False))]
     found = {}
     for name in DEVICES:
         moved = ct3.Block(block.design, block.corner, block.vdd, {name: STEP})
-        found[name] = tuple((moved.trip(vth, rising) - nominal) / STEP for rising, nominal in zip((True, False), base))
+        found[name] = tuple(
+            -(moved.balance(vth, delta, rising) - balance) / STEP / slope
+            for delta, rising, balance, slope in zip(base, (True, False), nominal, slopes)
+        )
     return base, found
 
 

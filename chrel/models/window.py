@@ -6,7 +6,7 @@ from chrel.models.devices import ModelError
 
 BOTTOM = -0.3  # V, lowest common level sought, where the window bench starts
 TAIL_DROP = 0.9  # share of the tail current at the lower edge that marks the upper edge
-STEP = 0.01  # V, of the scan that brackets each edge
+STEP = 0.05  # V, of the scan that brackets each edge
 
 
 def _margin(block, level):
