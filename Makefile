@@ -6,7 +6,7 @@ INSTALLED := build/install.stamp
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install tables netlist layout benches signoff wiring test check clean
+.PHONY: all install tables netlist layout benches signoff wiring size proof test check clean
 
 all: signoff
 
@@ -45,13 +45,21 @@ signoff: layout benches $(INSTALLED)
 wiring: signoff
 	$(CHREL) wiring $(OUT) build/signoff/$(DESIGN)/netlists/$(DESIGN).spice --report build/signoff/$(DESIGN)/report.json
 
+# PREDICTION
+# The models' table of the design, then the same figures held against the extraction of the sign-off run.
+size: $(INSTALLED) $(TABLES)
+	$(CHREL) size specs/trigger.toml --topology ct3 --design designs/$(DESIGN).toml
+
+proof: size wiring
+	$(CHREL) proof $(OUT) build/signoff/$(DESIGN)
+
 # TEST
 # The cross-checks of the tables against single-device runs are listed by name.
 test: $(INSTALLED) $(TABLES)
 	$(PYTHON) -m pytest -q --ignore=tests/test_tables_kit.py
 	$(PYTHON) -m pytest -v -rP tests/test_tables_kit.py
 
-check: test wiring
+check: test wiring proof
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -6,10 +6,12 @@ import shutil
 import sys
 from pathlib import Path
 
-from chrel import benches, mismatch, netlist, tables, wiring
+from chrel import benches, mismatch, netlist, proof, runs, size, tables, wiring
 from chrel import design as design_file
 from chrel import shaper as shaper_file
 from chrel import spec as spec_file
+from chrel.models import check
+from chrel.models import devices as model_devices
 
 
 def _netlist(args):
@@ -66,13 +68,15 @@ def _tables(args):
 
 
 def _size(args):
-    from chrel import size
-
     if args.design is None:
         raise size.SizeError("the search over sizings is not built yet; give a sizing with --design FILE")
     spec = spec_file.load(args.spec)
     shaper = shaper_file.load(args.spec)
-    size.run(spec, shaper, args.design, args.topology, args.tables, args.out)
+    size.run(spec, shaper, args.design, args.topology, args.tables, args.out, args.against)
+
+
+def _proof(args):
+    proof.run(args.folder, args.signoff)
 
 
 def main(argv=None):
@@ -112,16 +116,20 @@ def main(argv=None):
     command.add_argument("--design", help="the sizing to evaluate")
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--out", default="out", help="predicted.toml goes into OUT/NAME")
+    command.add_argument("--against", help="a transistor-level record of the sizing, to print the model checks")
     command.set_defaults(run=_size)
 
-    args = parser.parse_args(argv)
-    from chrel import size
-    from chrel.models import devices as model_devices
+    command = commands.add_parser("proof", help="hold out/NAME/predicted.toml against signoff's extracted figures")
+    command.add_argument("folder", help="out/NAME, holding predicted.toml")
+    command.add_argument("signoff", help="signoff's build folder of the design, build/signoff/NAME")
+    command.set_defaults(run=_proof)
 
+    args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
     except (design_file.DesignError, benches.BenchError, shaper_file.ShaperError, spec_file.SpecError, tables.TableError,
-            mismatch.MismatchError, size.SizeError, model_devices.ModelError) as error:
+            mismatch.MismatchError, size.SizeError, model_devices.ModelError, proof.ProofError, runs.RunError,
+            check.CheckError) as error:
         print(f"chrel: {error}", file=sys.stderr)
         return 2
 

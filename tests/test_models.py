@@ -211,7 +211,6 @@ MISSES = {
     ("trig", "idd_sweep_ua", "ff, VTH low"): "the model counts the second inverter's peak crowbar, which the sweep at ff never reaches",
     ("trig", "idd_sweep_ua", "ff, VTH high"): "the model counts the second inverter's peak crowbar, which the sweep at ff never reaches",
     ("trig", "idd_ua", "ff"): "the model counts the second inverter's peak crowbar, which the sweep at ff never reaches",
-    ("trig", "trip_down_mv", "fs"): "falling trip 2.0 mV below the ramp's at fs",
     ("trig_wide", "idd_sweep_ua", "ff, VTH low"): "the model counts the second inverter's peak crowbar, which the sweep at ff never reaches",
     ("trig_wide", "idd_sweep_ua", "ff, VTH high"): "the model counts the second inverter's peak crowbar, which the sweep at ff never reaches",
     ("trig_wide", "idd_ua", "ff"): "the model counts the second inverter's peak crowbar, which the sweep at ff never reaches",

@@ -18,8 +18,10 @@ TRIP_SPAN = 0.05  # V, each side of VTH in which a trip point is sought, past th
 SWING_VDS = 0.6  # V, |VDS| of a device whose drain swings, read at mid-rail
 SMALL_VDS = 0.05  # V, |VDS| of a switch that is fully on, the table's lowest
 FLOOR = 1e-3  # V, lowest level of a load node
-FALLING_E = 0.2  # V, E as the latch fires on the falling trip, where M14 leaves its triode region
-H_DROP = 0.15  # V, M12's drop from H to E at the rising trip (0.15 to 0.18 V in the ramp runs at tt, ss and ff)
+# Read once off the ramp of trig at tt (python3 benches/models/trip_levels.py designs/trig.toml), the levels just
+# before each flip; the other corners and trig_wide check them.
+FALLING_E = 0.19  # V, E as the latch fires on the falling trip, where M14 leaves its triode region (0.192 V)
+H_DROP = 0.13  # V, M12's drop from H to E at the rising trip (0.127 V)
 REST_GUESS = 0.45  # V, where the search for C's rest level starts
 REST_FLOOR = 0.2  # V, below which C never rests: the clamp there carries more than the whole tail
 
@@ -290,8 +292,8 @@ class Block:
         return level
 
     def flip_level(self):
-        """Level of E at which the latch fires on the rising trip: the second inverter's threshold, as the ramp
-        bench shows at tt, ss and ff (E at 0.825, 0.845 and 0.787 V against thresholds of 0.823, 0.845 and 0.800 V)."""
+        """Level of E at which the latch fires on the rising trip, taken as the second inverter's threshold (E
+        sits 34 mV above it just before the flip in the ramp of trig at tt)."""
         return self.threshold
 
     # OUTPUT CHAIN

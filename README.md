@@ -19,7 +19,7 @@ Build the trig block from its design file and run the sign-off on it:
     make signoff
 
 Build the device tables, run the tests, the build and the sign-off, hold the extracted wiring to the design's
-allowance, and print the open items:
+allowance, print the models' prediction of the block and hold it against the extraction, and print the open items:
 
     make check
 
@@ -71,6 +71,8 @@ doc/notes/benches.md gives every figure at every corner from the CI run it names
 | `python3 -m chrel netlist designs/trig.toml` | the design file | out/trig/design.toml, out/trig/trig.spice |
 | `python3 -m chrel layout out/trig` | out/trig/design.toml | out/trig/trig.gds, prints the bounding-box area |
 | `python3 -m chrel benches out/trig [--spec FILE]` | specs/trigger.toml, benches/trig | checks the shaper, then writes the sign-off bench decks into out/trig/benches |
+| `python3 -m chrel size specs/trigger.toml --topology ct3 --design designs/trig.toml [--against RECORD]` | the specification, the design file, build/tables | the predicted table at every corner and its verdict per row, out/trig/predicted.toml; with a transistor-level record of the same sizing, the model checks |
+| `python3 -m chrel proof out/trig build/signoff/trig` | out/trig/predicted.toml, signoff's report.json and run logs | the predicted delay, supply current and offset against the extracted figures, each within 30 % or listed as missed |
 | `python3 -m chrel wiring out/trig NETLIST [--report REPORT]` | out/trig/design.toml, an extracted netlist, signoff's report.json | the wiring of each internal net against the design's allowance; fails on a net over it |
 | `python3 -m chrel.runs DESIGN_FILE BENCHES [--corners LIST] [--samples N] [--set DEVICE.FIELD=VALUE] [--cap NET=FF] [--no-wiring] [--shift DEVICE=MV] [--param NAME=VALUE] [--vdd V] [--temp T] [--jobs N]` | the design file, specs/trigger.toml, benches/trig | schematic runs of the sign-off decks with the wiring allowance inside the block, under build/runs/NAME, each figure of a run or its spread over the samples |
 | `python3 benches/models/measure.py DESIGN_FILE [--jobs N] [--only KINDS] [--samples N]` | the design file, specs/trigger.toml, benches/trig | schematic runs of the sign-off decks with the wiring allowance inside the block, under build/models/NAME, and the record tests/cases/models/NAME.toml |
@@ -89,14 +91,23 @@ every internal net at its wiring target, which is the check that the targets of 
 
 ## Device tables
 
-`python3 -m chrel tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at every corner of the
-specification, one ngspice process per corner, and stores gm/ID, gm/gds, fT and ID/W against gm/ID, length, finger
+`python3 -m chrel tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt and the standard-Vt nfet_01v8 and
+pfet_01v8 at every corner of the specification, one ngspice process per corner, and stores gm/ID, gm/gds, fT and ID/W against gm/ID, length, finger
 width, VDS and VSB in build/tables/CORNER.npz. A look-up outside the swept sizes and voltages fails rather than
 extrapolating. The same command fits the Pelgrom coefficients of Vgs at a fixed current from 200 mismatch samples
 at tt into build/tables/pelgrom.toml. It stops when the fit of the drawn threshold shifts lies more than 10 % from
 the kit's mismatch parameter, or the fit of Vgs more than 10 % from that parameter times the model's own Vgs per
 Vth. `make test` runs tests/test_tables_kit.py on the built tables, which holds them against separate
 single-device runs. doc/notes/tables.md gives the figures and the build time per corner.
+
+## Models
+
+`python3 -m chrel size` evaluates a sizing of ct3 from the device tables alone: delay on the 1 and 2 pe pulses with
+the design's [wiring] allowance, trip points, hysteresis, offset over mismatch, supply current in every state that
+the supply bench reaches, the input window and the area of the floorplan. The search over sizings is not built
+yet, so the command takes a design file. `make check` prints the table of trig and then holds its delay, supply
+current and offset against the extracted figures of the sign-off run (`chrel proof`). doc/notes/models.md
+describes the models and holds them against transistor-level runs of two sizings.
 
 doc/notes/trig.md holds the decision-core floorplan of the trig block, its wiring against the targets and the
 figures after extraction. It meets delay_od20 and misses the offset, the mismatch delay and, at ff, the supply row. doc/notes/decision_circuits.md holds the schematic-level

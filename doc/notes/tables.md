@@ -1,7 +1,8 @@
 # Device tables
 
 The sizing models stand on two sets of data that `python3 -m chrel tables` builds from the kit's models. The first
-is a table per corner of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt: gm/ID, gm/gds, fT and ID/W against gm/ID,
+is a table per corner of nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt and the standard-Vt nfet_01v8 and pfet_01v8
+of the output chain and the clamp: gm/ID, gm/gds, fT and ID/W against gm/ID,
 length, finger width, VDS and VSB, in build/tables/CORNER.npz. The second is the Pelgrom fit of the three devices at
 tt, in build/tables/pelgrom.toml. `make check` builds both before the tests, so CI builds them from source on every
 run.
@@ -19,8 +20,10 @@ grounded source, so one set of sources drives both channels, and every figure is
 | nfet_01v8_lvt | 0.42, 0.7, 1, 2, 3, 5, 7 | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8 | 0 to 1.2 |
 | pfet_01v8_lvt | 0.42, 0.55, 1, 2, 3, 5, 7, 10 | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8 | 0 to 1.2 |
 | nfet_03v3_nvt | 0.42, 0.7, 1, 2, 4, 8 | 0.5, 0.55, 0.595, 0.6, 0.7, 0.8, 0.9 | -0.6 to 1.2 |
+| nfet_01v8 | 0.42, 1, 2, 3, 5 | 0.15, 0.18, 0.25, 0.5, 1 | 0 to 1.2 |
+| pfet_01v8 | 0.42, 1, 2, 3, 5 | 0.15, 0.18, 0.25, 0.5, 1 | 0 to 1.2 |
 
-|VDS| takes 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9 and 1.2 V, and |VSB| takes 0, 0.2, 0.4 and 0.6 V. The grid
+|VDS| takes 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9 and 1.2 V, and |VSB| takes 0, 0.2, 0.4, 0.6 and 0.8 V (the source of the clamp's diode stack sits above 0.6 V at fs). The grid
 holds the kit's bin edges and points between them. Every size of the grid loads at all five corners with
 `set ngbehavior=hsa`, which bins a device by its finger width. The size that the first runs saw refused
 (nfet_01v8_lvt at W = 5.5 um, nf = 2 and L = 2 um, "Pclm is not positive") is refused only without it, when ngspice
