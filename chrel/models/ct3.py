@@ -22,7 +22,6 @@ FLOOR = 1e-3  # V, lowest level of a load node
 # before each flip; the other corners and trig_wide check them.
 FALLING_E = 0.19  # V, E as the latch fires on the falling trip, where M14 leaves its triode region (0.192 V)
 H_DROP = 0.13  # V, M12's drop from H to E at the rising trip (0.127 V)
-REST_GUESS = 0.45  # V, where the search for C's rest level starts
 REST_FLOOR = 0.2  # V, below which C never rests: the clamp there carries more than the whole tail
 
 
@@ -340,11 +339,17 @@ class Block:
         return _bisect(balance, 0.1, self.vdd - 1e-3, f"{self.where}: clamp gate VCL", 1e-5)
 
     def rest_level(self, vin, vth):
-        """Level of C with OUT low, where the clamp from A makes up what M8 and M29 sink beyond M11."""
-        def excess(vc):
-            return -self.split(vin, vth, vc).into_c
+        """Level of C with OUT low, where the clamp makes up what M8 and M29 sink beyond M11. The clamp's current
+        leaves A, so M8 loses k times as much with it."""
+        split = self.split(vin, vth, self.trip_level(True), clamped=False)
+        gain = 1.0 + self.design.bias["k"]
 
-        top = min(self.clamp_gate, tables.VSB[-1]) - 1e-3
+        def excess(vc):
+            return -(split.mirrored + gain * self.clamp(vc, split.va))
+
+        top = min(self.clamp_gate, split.va, tables.VSB[-1]) - 1e-3
         if excess(top) < 0:
             return top
-        return _near(excess, REST_GUESS, REST_FLOOR, top, f"{self.where}: rest level of C", 1e-4)
+        if excess(REST_FLOOR) > 0:
+            raise ModelError(f"{self.where}: C rests below {REST_FLOOR} V at VIN {vin:.4f} V, VTH {vth:.4f} V")
+        return _bisect(excess, REST_FLOOR, top, f"{self.where}: rest level of C", 1e-5)

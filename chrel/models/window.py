@@ -27,7 +27,7 @@ def window(block):
         level += STEP
         if level >= block.vdd:
             raise ModelError(f"{where}: the pair and the tail are never saturated together")
-    low = level if level == BOTTOM else _bisect(lambda value: _margin(block, value)[0], level - STEP, level, where, 1e-4)
+    low = level if level == BOTTOM else _bisect(lambda value: _margin(block, value)[0], level - STEP, level, where, 1e-3)
     plateau = _margin(block, low)[1]
 
     def shortfall(value):
@@ -38,7 +38,7 @@ def window(block):
         level += STEP
         if level + STEP >= block.vdd:
             raise ModelError(f"{where}: the tail current never falls to {TAIL_DROP:g} of its value at the lower edge")
-    return low, _bisect(shortfall, level, level + STEP, where, 1e-4)
+    return low, _bisect(shortfall, level, level + STEP, where, 1e-3)
 
 
 def needed(bench, overdrive=0.020):
