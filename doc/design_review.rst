@@ -160,6 +160,8 @@ Every run below is a transistor-level ngspice run of the hc-final schematic, wit
 ``python benches/review/drive.py hc-final MEASURE ...`` (written ``drive`` below) or
 ``python benches/explore/run.py``. The driver adds the line, range and power-up benches, gate-source shifts and
 ideal wiring capacitors to a copy of the block.
+Both runners left the repository with commit e04caa8, and hc-final is no design file, so these runs rerun only from
+a checkout of commit 08992b5, where the ramp of H7 was repeated and read the same 0.12 to 0.31 mV.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +289,8 @@ of doc/notes/decision_circuits.md, with the wiring allowance of the design file)
 corner with transistor-level ngspice runs of the schematic, made with
 ``python benches/review/drive.py --design designs/trig_next.toml MEASURE ...`` (written ``drive`` below). Every
 run carries the design file's wiring allowance.
+drive.py and chrel.first left the repository with commit e04caa8, so these runs rerun only from a checkout of
+commit 07a2e88.
 
 .. list-table::
    :header-rows: 1
@@ -420,8 +424,8 @@ The drawn block
 
 The block was then drawn as trig, with the matched devices split into even finger counts, the cross-coupled pair
 doubled, Ih lowered to 1.0 uA and the centring sink M29 made 19 % stronger (doc/notes/trig.md). Our own runs of its
-R and C extraction, with ``python -m chrel.first MEASURE --netlist build/signoff/trig/netlists/trig.spice``, move
-the findings as follows.
+R and C extraction, with ``python -m chrel.first MEASURE --netlist build/signoff/trig/netlists/trig.spice`` on
+commit 319ae3a, move the findings as follows.
 
 - N1 and N2: over the 40 tt samples the offset reads 10.70 mV and the hysteresis 3.38 to 5.64 mV on mean -/+ 3
   sigma. Both rows stay open until the ramp bench runs in signoff.
@@ -476,9 +480,10 @@ the block drawn with the core (commit 573bd21, `make signoff` in a clone of it).
      - high
      - Targets for every internal net, held only if the schematic at the five corners with every net at its target
        reads 5.7 ns or less, and a faster circuit (doc/notes/trig.md, "Circuit changes for the decision core").
-     - ``bash benches/explore/core_steps.sh 5`` on commit 5d43046: 4.72, 4.95, 4.48, 4.81 and 5.69 ns at tt,
-       ss, ff, sf and fs. After extraction delay_od20 reads 4.42 to 5.49 ns and is met. C (8.69 fF), A (27.90 fF),
-       B (24.49 fF) and the C-E coupling (0.55 fF) end over their targets (doc/notes/trig.md, "Wiring").
+     - ``bash benches/explore/core_steps.sh 5`` on commit e04caa8, on the sign-off decks: 4.72, 4.95, 4.48,
+       4.81 and 5.69 ns at tt, ss, ff, sf and fs. After extraction delay_od20 reads 4.42 to 5.49 ns and is met.
+       C (8.69 fF), A (27.90 fF), B (24.49 fF) and the C-E coupling (0.55 fF) end over their targets
+       (doc/notes/trig.md, "Wiring").
    * - D2
      - The 2 pe pulse undershoots 22 mV below the baseline, and the supply grew as VIN fell below VTH (41.73 uA at
        fs with VTH at 0.41 V and VIN at 0.33 V on the extraction).
@@ -486,9 +491,9 @@ the block drawn with the core (commit 573bd21, `make signoff` in a clone of it).
      - The clamp on C is fed from A, and the supply bench takes VIN at the undershoot with VTH at both ends of the
        binding span.
      - The supply bench takes VIN at the undershoot and, since V1 below, sweeps VIN across the trip points.
-       ``bash benches/explore/core_steps.sh 0 1``: with VIN 100 mV below VTH the schematic reads 40.50 to 41.67 uA
-       with the clamp on VDD and 21.80 to 24.06 uA with it fed from A. The undershoot state reads 21.1 to 32.2 uA
-       after extraction. Open in trig:spec:supply_current for the state of V1.
+       ``bash benches/explore/core_steps.sh 0 1`` on commit e04caa8: with VIN 100 mV below VTH the schematic reads
+       40.50 to 41.67 uA with the clamp on VDD and 21.80 to 24.06 uA with it fed from A. The undershoot state reads
+       21.1 to 32.2 uA after extraction. Open in trig:spec:supply_current for the state of V1.
    * - D3
      - The mismatch budget underestimated the worst sample's delay (8.53 ns predicted, 9.41 ns measured).
      - high
@@ -519,6 +524,8 @@ benches/review/drive.py`` (``DRV``), with ``--design`` a copy of that commit's d
 ``--cap C=8 --cap E=6 --cap D=6 --cap F=5 --cap G=5 --cap A=12 --cap B=12 --cap VCL=5`` and the changes ``V1`` =
 ``--set M14.w=4 --set M17.w=6 --set M15.w=1 --set M6.w=2.2``, which designs/trig.toml now holds. ``DRV --shift
 M1=X`` moves VIN by X mV at DC.
+RUN and DRV left the repository with commit e04caa8, so these cases rerun only from a checkout of commit 1c65823,
+where the window run of V4 was repeated and read the same 0.276 V.
 
 .. list-table::
    :header-rows: 1
@@ -576,7 +583,7 @@ M1=X`` moves VIN by X mV at DC.
        5.80 ns.
      - medium
      - The check runs at the targets (D1 above). The coupling is left out of it, and the extracted delay is met.
-     - ``bash benches/explore/core_steps.sh 5``; delay_od20 in signoff.
+     - ``bash benches/explore/core_steps.sh 5`` on commit e04caa8: 5.69 ns at fs; delay_od20 in signoff.
    * - V8
      - With M14 at 3 um the hysteresis reads 2.49 mV at ff, 85 C and 1.14 V, and 2.98 mV on mean - 3 sigma at ff.
      - medium

@@ -166,8 +166,9 @@ within 1 uV, and to an ngspice transient of the delay deck's own stimulus at 2 p
   | 250 ns | 1.727 mV | -2.750 mV | 4.477 mV | 14.2 s |
   | 1 us | 1.906 mV | -2.500 mV | 4.406 mV | 4.7 s |
 
-- The pulse benches step at 50 ps at most. The delays at tt are those of chrel.first's own deck on the same
-  extracted netlist with a 20 ps step (6.80 and 6.82 ns), which is the second simulation of the delay figure.
+- The pulse benches step at 50 ps at most. The delays at tt are those that the delay deck of chrel.first, with a
+  20 ps step, read on the same layout's extracted netlist on commit 319ae3a (6.80 and 6.82 ns, in the notes of the
+  trig block), which is the second simulation of the delay figure. chrel.first has since left the repository.
 - The ramp prints trip points only when OUT starts low, rises once on the way up and falls once on the way down.
   The range deck prints its counts only when OUT sits in the state meant at the start and at VDD, and the line deck
   only when OUT sits in the state meant at 200 ns. A missing figure fails its row.

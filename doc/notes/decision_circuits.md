@@ -3,7 +3,12 @@
 The trigger circuit is the ct3 topology of chrel/topologies/ct3.py. This note records its schematic-level sizing
 as trig_next, before it was drawn, and the search that led to it. The drawn block, its layout sizing and its
 figures after extraction are in doc/notes/trig.md. The file designs/trig_next.toml left main with the switch-over,
-and the commands below that name it ran on commit 07a2e88.
+and the commands below that name it ran on commit 07a2e88. The runners of this note (chrel.first,
+benches/explore/run.py with the candidates of benches/explore/circuits.py, and benches/review/drive.py) left the
+repository with commit e04caa8. Their runs rerun only from a checkout, of commit 07a2e88 for trig_next and of
+commit 08992b5, the last that holds them, for the candidates. One run of trig_next on commit 07a2e88, and one
+each of hc-final, hm-final, ht-final, hc2 and the g2 attempt on commit 08992b5, were repeated and read the figures
+below.
 
 trig_next is the ct3 topology sized for the schematic. It keeps
 the preamplifier and the mirror stage of hc-final (below), and it takes its hysteresis from a cross-coupled PMOS
@@ -621,36 +626,27 @@ that meets the delay with wiring, the offset and the supply together. Meeting H1
 - Mismatch samples at corners other than tt, and the delay under mismatch at any corner but tt.
 - The window at 1.14 V and at -40 C.
 
-## Runner
+## Runners
 
-`python benches/explore/run.py CANDIDATE MEASURES --corners LIST [--samples N] [--pulses 1,2] [--vdd V] [--temp T]
-[--set DEVICE.FIELD=VALUE] [--cap NODE=FF] --tag TAG` writes the netlist from circuits.py and calls the delay, ramp,
-supply and window measures of chrel.first on it, with first's deck writing, `.spiceinit`, corner handling, mismatch
-seeds 1 to N and figure extraction, each run on one ngspice thread and at most three at once. Runs go under
-build/explore/CANDIDATE/TAG/. `python benches/review/drive.py CANDIDATE MEASURE` takes the same options, adds the
-line, range and power-up benches and `--shift`, and writes under build/review/CANDIDATE/TAG/.
+The runs of this note were made with two runners on the decks of chrel.first (benches/first), which have left the
+repository.
 
-Both runners use the decks of benches/first, and chrel.first renames the cell on their Xdut line to the block's
-name. The delay deck also writes probe.dat with A, B, E and S for looking at one delay run. benches/review keeps only
-the line, range and power-up decks.
+- `python benches/explore/run.py CANDIDATE MEASURES --corners LIST [--samples N] [--pulses 1,2] [--vdd V] [--temp T]
+  [--set DEVICE.FIELD=VALUE] [--cap NODE=FF] --tag TAG` wrote the netlist of a candidate of circuits.py and ran the
+  delay, ramp, supply and window measures of chrel.first on it, one ngspice thread a run and at most three at once.
+- `python benches/review/drive.py CANDIDATE MEASURE` took the same options and added the line, range and power-up
+  decks of benches/review and `--shift`, a source in series with the gate of one device.
+- `--design FILE` ran a design file in place of a candidate, and `--set` took `DEVICE.drop=1` and
+  `DEVICE.net=D,G,S,B` as well as sizes.
+- `--cap NODE=FF` put a capacitor from the block's internal node to ground into the bench deck. The hc2 delay at tt
+  with `--cap C=9 --cap D=8.3` read 5.23 ns (1 pe) and 4.98 ns (2 pe) with the capacitors in the deck, as it did
+  with them inside the block.
+- benches/explore/sizes.py turned a share, a length and a mirror ratio into `--set` values for hc, which the hc
+  grid of the attempts used.
 
-`--cap NODE=FF` adds a capacitor from the block's internal node to ground in the bench deck (`Cwire_c xdut.c 0 9f`),
-which is the same wiring that chrel.first takes from the [wiring] table of a design file. It was placed inside the
-block netlist before. The hc2 delay at tt with `--cap C=9 --cap D=8.3` reads 5.23 ns (1 pe) and 4.98 ns (2 pe)
-with the capacitors in the deck, as it did with them inside the block.
-
-`--design FILE` runs a design file in place of a candidate. The block is named after the design and holds its devices
-and terminals in the topology's order. `--set` applies to it as to a candidate, with `DEVICE.drop=1` and
-`DEVICE.net=D,G,S,B` included. The design's [wiring] table is used unless `--no-wiring` is given, and `--cap` adds
-nets to it or replaces their values. Runs go under build/explore/NAME/TAG/ or build/review/NAME/TAG/. The next
-circuit without its cross-coupled pair, for example, is run with
-
-    python benches/review/drive.py --design designs/trig_next.toml ramp --corners tt,ss --set M12.drop=1 --set M13.drop=1 --tag no_pair
-
-benches/explore/sizes.py turns a share, a length and a mirror ratio into `--set` values for hc and prints the
-Pelgrom sum used above. The runners add no figure extraction to what chrel.first already holds.
-tests/test_explore.py and tests/test_review.py cover the netlist writing, the settings, the finger split, the
-choice between a candidate and a design file, and the wiring in the deck.
+Schematic runs of a design file now go through `python3 -m chrel.runs`, on the sign-off decks with the wiring
+inside the block. It takes `--set`, `--cap`, `--no-wiring` and `--shift` in the same sense, but it runs design
+files only, so none of the candidates.
 
 ## Not run
 

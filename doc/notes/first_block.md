@@ -3,7 +3,8 @@
 The first trigger discriminator was the ct3_first topology, signed off in CI as trig until the ct3 block with a
 cross-coupled pair replaced it. The topology, its floorplan and its design file have left the tool, so the
 commands below no longer run on main. They ran on commit 07a2e88, where designs/trig.toml still held this sizing,
-and this note keeps the figures as history. The block misses two binding rows, delay_od20 and offset, so the
+and this note keeps the figures as history. chrel.first and its decks in benches/first left the repository later,
+with commit e04caa8. The block misses two binding rows, delay_od20 and offset, so the
 sizing stood as the best of the attempts below and not as a result.
 
 ## Sizing

@@ -26,34 +26,40 @@ Two changes of the circuit go with the core floorplan.
   source on E, M15 (2 to 1 um, 0.125 uA), and Ih raised from 1.0 to 1.1 uA (M6 at 2.2 um) to keep the
   hysteresis margin at ff and over mismatch.
 
-Each step ran at the five corners on the schematic with every internal net at its wiring target (below), with
-`bash benches/explore/core_steps.sh` on commit 5d43046. Delays are the slower of the 1 and 2 pe pulses. The supply
-columns give the largest figure over the corners, with VTH 20 mV above the baseline and VIN on the baseline (OUT
-low), VIN 20 mV above VTH (OUT high), and VIN 100 mV below VTH.
+Each step ran at the five corners on the schematic, on the sign-off decks, with every internal net at its wiring
+target (below) and no coupling, with `bash benches/explore/core_steps.sh` on commit e04caa8. Delays are the slower
+of the 1 and 2 pe pulses. The supply columns give the largest figure over the corners: the low states of the supply
+bench (VIN on the baseline and at the 2 pe undershoot, VTH 20 and 60 mV above the baseline), its high states (VIN
+20 mV above VTH), its sweep across the trip points, and VIN 100 mV below VTH with VTH 20 mV above the baseline.
+The last is a second supply run of the script with the bench's undershoot level moved there (`--param
+vin_under=0.27`).
 
-| step | change | tt | ss | ff | sf | fs (ns) | OUT low | OUT high | VIN far below (uA) | offset tt (mV) | hysteresis (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | the drawn block's sizing | 5.41 | 5.77 | 4.95 | 5.52 | 6.16 | 38.71 | 37.93 | 41.67 | -0.39 | 3.67 to 5.38 |
-| 1 | clamp fed from A | 4.98 | 5.34 | 4.51 | 4.97 | 6.06 | 33.94 | 37.99 | 24.06 | -0.49 | 3.61 to 5.58 |
-| 2 | M14 4/0.15 | 4.81 | 5.04 | 4.55 | 4.87 | 5.85 | 33.98 | 37.99 | 24.07 | -1.39 | 3.96 to 5.88 |
-| 3 | M17 6/0.35 | 4.77 | 4.99 | 4.50 | 4.85 | 5.74 | 33.97 | 37.99 | 24.05 | -1.41 | 3.91 to 5.81 |
-| 4 | M15 1/1 | 4.71 | 4.94 | 4.48 | 4.81 | 5.68 | 33.99 | 37.75 | 24.06 | -2.14 | 4.11 to 7.71 |
-| 5 | M6 2.2/1 x 2, Ih 1.1 uA (designs/trig.toml) | 4.72 | 4.95 | 4.48 | 4.81 | 5.69 | 33.98 | 37.75 | 24.06 | -2.14 | 4.50 to 8.11 |
+| step | change | tt | ss | ff | sf | fs (ns) | OUT low | OUT high | sweep | VIN far below (uA) | offset tt (mV) | hysteresis (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | the drawn block's sizing | 5.41 | 5.77 | 4.95 | 5.52 | 6.16 | 40.73 | 37.93 | 44.14 | 41.67 | -0.39 | 3.73 to 5.32 |
+| 1 | clamp fed from A | 4.98 | 5.34 | 4.51 | 4.97 | 6.06 | 33.94 | 37.99 | 44.15 | 24.06 | -0.45 | 3.60 to 5.35 |
+| 2 | M14 4/0.15 | 4.81 | 5.04 | 4.54 | 4.87 | 5.85 | 33.98 | 37.99 | 43.75 | 24.07 | -1.34 | 3.91 to 5.85 |
+| 3 | M17 6/0.35 | 4.77 | 4.99 | 4.50 | 4.85 | 5.75 | 33.97 | 37.99 | 45.03 | 24.05 | -1.39 | 3.81 to 5.73 |
+| 4 | M15 1/1 | 4.72 | 4.94 | 4.47 | 4.81 | 5.68 | 33.99 | 37.75 | 44.95 | 24.06 | -2.07 | 4.10 to 7.54 |
+| 5 | M6 2.2/1 x 2, Ih 1.1 uA (designs/trig.toml) | 4.72 | 4.95 | 4.48 | 4.81 | 5.69 | 33.98 | 37.75 | 45.10 | 24.06 | -2.20 | 4.35 to 7.98 |
 
 The clamp fed from A gains 0.4 ns at most corners as well, because C no longer rests on a clamp that fights M8.
 Each of the other steps moves the rising trip point down, and the delay follows it at about 0.2 ns/mV, as in the
-sizing search of the drawn block. The clamp leaves the offset and hysteresis where they were.
+sizing search of the drawn block. The clamp leaves the offset and hysteresis where they were. The sweep finds the
+low state just below the rising trip at every step (below). On commit 5d43046 the same steps ran on the decks of
+chrel.first, whose ramp stepped at 100 ns against 250 ns here, and read the same delays within 0.01 ns and the same
+trip points within 0.2 mV.
 
-Other changes were tried and not kept. They ran with `python3 benches/explore/run.py --design designs/trig.toml
---cap C=8 --cap E=6 --cap D=6 --cap F=5 --cap G=5 --cap A=12 --cap B=12 --cap VCL=5 --set ... delay,ramp --corners
-CORNERS --tag TAG` on commit cc2a87b, with A, B and VCL at an earlier choice of target.
+Other changes were tried and not kept. They ran with `python3 -m chrel.runs designs/trig.toml delay,ramp --corners
+fs,tt --no-wiring --cap S=37.5 --cap N=21 --cap H=7.5 --cap X=3 --cap C=8 --cap E=6 --cap D=6 --cap F=5 --cap G=5
+--cap A=12 --cap B=12 --cap VCL=5 --set ...` on commit e04caa8, with A, B and VCL at an earlier choice of target.
 
 | change (--set) | fs (ns) | against | tt offset (mV) |
 |---|---|---|---|
-| M14.w=3 and, one at a time, M25.nf=3, M25.w=2, M28.nf=5, M27.w=1.5, M17.w=8 or M26.w=0.84 | 5.79 to 5.83 | 5.81 with M14.w=3 alone | |
-| M29.l=2, a stronger centring sink | 6.87 | 5.59 | +0.96, against -2.17 |
-| M14.w=3, M10.w=0.5, M11.w=0.5, M10.l=1.0, M11.l=1.0 | 6.78 | 5.81 | +0.32, against -1.12 |
-| M14.w=3, M10 and M11 at 0.42/0.9 | 6.73 | 5.81 | +0.45 |
+| M14.w=3 and, one at a time, M25.nf=3, M25.w=2, M28.nf=5, M27.w=1.5, M17.w=8 or M26.w=0.84 | 5.80 to 5.83 | 5.81 with M14.w=3 alone | |
+| M29.l=2, a stronger centring sink | 6.88 | 5.59 | +0.99, against -2.20 |
+| M14.w=3, M10.w=0.5, M11.w=0.5, M10.l=1.0, M11.l=1.0 | 6.78 | 5.81 | +0.36, against -1.14 |
+| M14.w=3, M10.w=0.42, M11.w=0.42, M10.l=0.9, M11.l=0.9 | 6.73 | 5.81 | +0.51 |
 
 The output chain is not where the time goes. A stronger centring sink and longer mirrors M10 and M11 (for less
 mismatch) both raise the rising trip point, and the delay follows it.
@@ -86,7 +92,7 @@ The block holds four groups, each inside its own guard ring, which is its only t
 ## Wiring
 
 The targets of the internal nets were chosen from the schematic at the five corners with every net at its target
-(`bash benches/explore/core_steps.sh 5` on commit 5d43046, step 5 of the table above), which reads 5.69 ns at fs
+(`bash benches/explore/core_steps.sh 5` on commit e04caa8, step 5 of the table above), which reads 5.69 ns at fs
 and 4.48 to 4.95 ns at the other corners, within the 5.7 ns that leave room for the extracted devices. The
 extracted figures are those of `python3 -m chrel wiring out/trig build/signoff/trig/netlists/trig.spice` after
 the sign-off run of commit 573bd21, and the [wiring] table of designs/trig.toml holds them rounded up to 0.5 fF
@@ -141,10 +147,10 @@ misses at ss (2.23 mV) and fs (2.03 mV).
 | delay, mean and largest of 80 (ns) | 4.87, 8.27 (sample 16) |
 | delays over 6 ns | 11 of 80 |
 
-The schematic over the 40 samples read an offset sigma of 4.17 mV and |mean| + 3 sigma of 16.09 mV
-(`python3 benches/explore/run.py --design designs/trig.toml --cap S=37.5 --cap A=24 --cap B=24 --cap N=21 --cap
-C=8 --cap D=6 --cap H=7.5 --cap E=6 --cap VCL=8 --cap X=3 --cap F=5 --cap G=5 ramp,delay --corners tt --samples 40
---tag core_mc` on commit 5d43046), with 5 of 80 delays over 6 ns, at most 6.60 ns. The drawn block before read
+The schematic over the 40 samples, with every net at its target, read an offset sigma of 4.17 mV and
+-16.07 mV on mean - 3 sigma (`python3 -m chrel.runs designs/trig.toml ramp,delay --samples 40 --no-wiring --cap
+S=37.5 --cap A=24 --cap B=24 --cap N=21 --cap C=8 --cap D=6 --cap H=7.5 --cap E=6 --cap VCL=8 --cap X=3 --cap F=5
+--cap G=5` on commit e04caa8), with 5 of 80 delays over 6 ns, at most 6.59 ns. The drawn block before read
 3.48 mV of sigma after extraction and 3.99 mV on the schematic. The extraction draws its mismatch per finger, and a
 new floorplan draws all 40 samples anew, so the extracted sigma moved from 3.48 to 5.05 mV with little change in
 the matched devices. The offset row was met with 4.3 mV of margin before and is missed now. Closing it needs less
@@ -157,17 +163,17 @@ The supply bench sweeps VIN across the trip points. In the low state just below 
 towards the trip of the first inverter and E has begun to fall, so the second inverter conducts. The lvt M17 at
 6 um, which gained 0.1 ns at fs, conducts most. On the schematic the sweep reads 45.10 uA at fs and 42.22 uA at tt
 against 37.75 uA in the fixed states, and after extraction 42.27 uA at ff. Three attempts on the second inverter
-ran on the schematic with `python3 benches/explore/supply_sweep.py --set CHANGE --tag TAG` on commit 843c4c2 (the
-sign-off supply bench at the five corners), and their delay with `python3 benches/explore/run.py --design
-designs/trig.toml` and the wiring targets of core_steps.sh, `--set CHANGE delay --corners fs,ss`.
+ran on the schematic on commit e04caa8, the supply with `python3 -m chrel.runs designs/trig.toml supply --corners
+tt,ss,ff,sf,fs --set CHANGE` and the delay with `python3 -m chrel.runs designs/trig.toml delay --corners fs,ss
+--set CHANGE` and the wiring targets of core_steps.sh.
 
-| attempt | change | supply, worst corner (uA) | delay at fs (ns) |
+| attempt | change (--set) | supply, worst corner (uA) | delay at fs (ns) |
 |---|---|---|---|
 | | none | 45.10 (fs) | 5.69 |
-| 1 | M17 standard Vt (pfet_01v8) | 38.75 (fs) | 6.82 |
-| 2 | M17 0.5 um long | 41.57 (fs) | 6.15 |
-| 3 | M16 4 um long | 41.02 (fs) | 6.03 |
-| 4 | M17 back at 3 um | 43.74 (fs) | |
+| 1 | M17.model=pfet_01v8, standard Vt | 38.75 (fs) | 6.82 |
+| 2 | M17.l=0.5 | 41.57 (fs) | 6.16 |
+| 3 | M16.l=4 | 41.02 (fs) | 6.03 |
+| 4 | M17.w=3, back at 3 um | 43.74 (fs) | 5.79 |
 
 Only the standard-Vt M17 meets the supply, and it costs 1.1 ns at fs, because E must fall a threshold further
 before F rises. Apart from the inverter, the branch currents at the trip (the tail's share through M9, M10 and
@@ -177,6 +183,8 @@ sizer's current model, and trig:spec:supply_current stays open with these attemp
 ## The block before the decision core
 
 The figures of this section ran on the design file and layout of commit 319ae3a, unless a section names another.
+Its commands name chrel.first, benches/explore/run.py and benches/review/drive.py, which left the repository with
+commit e04caa8, so they rerun only from a checkout of the commit they ran on.
 
 ### Sizing for the layout
 
