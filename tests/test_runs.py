@@ -239,11 +239,11 @@ def test_shift_raises_the_threshold_of_pmos_and_nmos(tmp_path):
     assert [line for line in text.splitlines() if line.startswith("XM2 ")][0].split()[2] == "VTH"
 
 
-@pytest.mark.parametrize("settings", [[], ["M21.drop=1"]])
-def test_shift_of_a_device_the_block_lacks_fails(tmp_path, settings):
+@pytest.mark.parametrize("settings, device", [([], "M99"), (["M21.drop=1"], "M21")])
+def test_shift_of_a_device_the_block_lacks_fails(tmp_path, settings, device):
     design, terminals = runs.changed(design_file.load(DESIGN), settings)
-    with pytest.raises(runs.RunError, match="no device M99 to shift|no device M21 to shift"):
-        runs.allowance_netlist(design, tmp_path, terminals=terminals, shifts={"M99" if not settings else "M21": 1.0})
+    with pytest.raises(runs.RunError, match=f"no device {device} to shift"):
+        runs.allowance_netlist(design, tmp_path, terminals=terminals, shifts={device: 1.0})
     assert not list(tmp_path.iterdir())
 
 
