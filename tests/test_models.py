@@ -245,3 +245,10 @@ def test_the_model_meets_its_transistor_level_record(checked, name, figure, wher
     rows = [row for row in check.compare(prediction, record) if row.figure == figure and row.where.startswith(where)]
     assert len(rows) == 1
     assert rows[0].verdict == "met", rows[0]
+
+
+def test_a_record_of_another_sizing_fails(tmp_path, capsys):
+    arguments = ["size", str(SPEC), "--topology", "ct3", "--design", str(ROOT / "designs" / "trig.toml"), "--out",
+                 str(tmp_path), "--against", str(CASES / "models" / "trig_wide.toml")]
+    assert cli.main(arguments) == 2
+    assert "holds the record of trig_wide, not trig" in capsys.readouterr().err

@@ -1,4 +1,4 @@
-"""Delay at 20 mV of overdrive: the pulse's time to the trip point, the charge on C, and the output chain's slewing."""
+"""Delay at 20 mV of overdrive: C and E integrated over the shaped pulse, then the output chain's slewing."""
 
 import math
 from dataclasses import dataclass
@@ -15,12 +15,7 @@ TIME_STEP = 10e-12
 TIME_SPAN = 60e-9  # after the pulse starts, far past the peak
 DRIVE_POINTS = 20  # samples of the drive into C between the baseline and the peak
 CLAMP_POINTS = 24  # levels of C at which the clamp current is read
-SINK_POINTS = 61  # levels of C at which M14 is read
-
-# Fitted once: the share of the pair's drive into C that charges C and pulls E, on trig at tt with the 1 pe pulse
-# (schematic with the [wiring] allowance, benches/models/measure.py on designs/trig.toml). Checked on the other
-# corners, on the 2 pe pulse and on trig_wide.
-DRIVE = 1.0
+SINK_POINTS = 61  # levels of E at which its pull-ups are read
 
 # nets of each node: (drains, sources, gates)
 NODES = {
@@ -205,7 +200,7 @@ def delay(block, pulse, trip_shift=0.0, load_f=100e-15):
         overdrive = pulse.vin[step] - pulse.vth - kick - trip_shift
         sinking = float(np.interp(overdrive, points, sink))
         sourcing += (float(np.interp(overdrive, points, source)) - sourcing) * TIME_STEP / lag
-        into_c = DRIVE * (sourcing - sinking) + float(np.interp(vc, levels, clamp))
+        into_c = sourcing - sinking + float(np.interp(vc, levels, clamp))
         latched = ve < flip
         into_c += ih if latched else 0.0
         into_e = (float(np.interp(ve, e_levels, pull_up)) + (0.0 if latched else float(np.interp(ve, e_levels, held)))
