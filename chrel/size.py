@@ -171,6 +171,8 @@ def run(spec, shaper, design_path, topology, tables_folder, out, against=None):
     design = design_file.load(design_path)
     if design.topology != topology:
         raise SizeError(f"{design_path}: holds topology {design.topology}, not {topology}")
+    if models.MISMATCH_CORNER not in spec.corners:
+        raise SizeError(f"{spec.source}: no corner {models.MISMATCH_CORNER}, at which the mismatch figures are taken")
     found = devices.load(tables_folder, list(spec.corners))
     prediction = models.evaluate(design, spec, shaper, found)
     for line in table(design, spec, prediction):

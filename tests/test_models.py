@@ -252,3 +252,12 @@ def test_a_record_of_another_sizing_fails(tmp_path, capsys):
                  str(tmp_path), "--against", str(CASES / "models" / "trig_wide.toml")]
     assert cli.main(arguments) == 2
     assert "holds the record of trig_wide, not trig" in capsys.readouterr().err
+
+
+def test_a_specification_without_the_mismatch_corner_fails(tmp_path, capsys):
+    renamed = tmp_path / "spec.toml"
+    renamed.write_text(SPEC.read_text().replace('name = "tt"', 'name = "typical"', 1))
+    arguments = ["size", str(renamed), "--topology", "ct3", "--design", str(ROOT / "designs" / "trig.toml"), "--out",
+                 str(tmp_path)]
+    assert cli.main(arguments) == 2
+    assert "no corner tt" in capsys.readouterr().err

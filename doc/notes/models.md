@@ -24,7 +24,8 @@ Rising, that is where M14 pulls E down to the second inverter's threshold agains
 it is where M14 sinks only M15's current with E just out of M14's triode region, and M13 adds Ih into C. Two levels
 were read off the ramp of trig at tt with `python3 benches/models/trip_levels.py designs/trig.toml` on commit
 f76fb6d: H sits 0.127 V above E just before the rising flip, and E is at 0.192 V just before the falling flip. The
-same run at the other corners gives C within 7 mV of the model's levels on commit 173bdd8.
+same run at the other corners gives C within 7 mV of the model's levels on commit 173bdd8. The trip points and
+the hysteresis of trig at tt are therefore no independent check of the model; the other corners and trig_wide are.
 
 | corner | C at the rising trip, model (ramp) | C at the falling trip, model (ramp) |
 |---|---|---|
@@ -72,7 +73,8 @@ No constant of the models is fitted to a delay, current or offset.
 The records tests/cases/models/trig.toml and trig_wide.toml come from `python3 benches/models/measure.py DESIGN`
 on commit 835170a. They run the sign-off decks on the schematic with the design's wiring allowance inside the
 block, at the five corners and over 40 mismatch samples at tt. trig_wide is trig with the pair at 10/0.75 x 10,
-loads and mirrors at 1.5/1.5, a 24 uA tail and Ih of 1.4 uA. No level or constant of the models was read from it.
+loads and mirrors at 1.5/1.5, a 24 uA tail and Ih of 1.4 uA. No level or constant of the models was read from it,
+but the structure of the models was settled with both records in view.
 The tables below come from `python3 -m chrel size specs/trigger.toml --topology ct3 --design designs/NAME.toml
 --against tests/cases/models/NAME.toml` on commit 173bdd8, each cell giving the model and, in parentheses, the run.
 A star marks a figure outside its limit: delay, hysteresis and the offset figures within 30 %, supply within 15 %,
@@ -147,8 +149,9 @@ commit 173bdd8: every figure lies within 30 % of the extraction, 21 of 21.
 Over the 40 samples at tt the model reads abs(mean) + 3 sigma of 15.12 mV against 15.11 mV extracted, so both sit
 at the offset limit. The extracted delay is 4 to 18 % below the model, most at fs on the 1 pe pulse. The supply at
 tt and fs reads 14 and 17 % high. The schematic's sweep reads 42.22 and 45.10 uA there, close to the model, so the
-difference lies between the schematic and the extracted block; it was not traced further. This is one laid-out sizing of the three that the proof needs, so
-chrel:proof stays on signoff/pending.
+difference lies between the schematic and the extracted block; it was not traced further. The extracted figures of the earlier run on commit 573bd21 (doc/notes/trig.md) were in view while
+the models were built. This is one laid-out sizing of the three that the proof needs, so chrel:proof stays on
+signoff/pending.
 
 ## Speed
 

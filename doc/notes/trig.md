@@ -162,7 +162,7 @@ is the sizer's.
 The supply bench sweeps VIN across the trip points. In the low state just below the rising trip C has risen
 towards the trip of the first inverter and E has begun to fall, so the second inverter conducts. The lvt M17 at
 6 um, which gained 0.1 ns at fs, conducts most. On the schematic the sweep reads 45.10 uA at fs and 42.22 uA at tt
-against 37.75 uA in the fixed states, and after extraction 42.27 uA at ff. Three attempts on the second inverter
+against 37.75 uA in the fixed states, and after extraction 42.27 uA at ff. Four attempts on the second inverter
 ran on the schematic on commit e04caa8, the supply with `python3 -m chrel.runs designs/trig.toml supply --corners
 tt,ss,ff,sf,fs --set CHANGE` and the delay with `python3 -m chrel.runs designs/trig.toml delay --corners fs,ss
 --set CHANGE` and the wiring targets of core_steps.sh.
@@ -396,6 +396,10 @@ the sizing drawn first (Ih 2.125 uA, M29 0.42/5). Delays are the slower of the 1
 | M10 and M11 at 0.42/0.35 | 5.56 | 6.18 | 4.97 | 5.67 | 5.88 | 21.66 |
 | M14 3/0.15 x 4 | 5.99 | 6.16 | 5.79 | 6.57 | 6.45 | nominal offset -5.77 mV at tt and -11.27 mV at ss |
 | tail 22 uA (M5 x 22) | 6.35 | 6.84 | | | 7.52 | supply 39.8 to 43.4 uA |
+
+These rows ran before the commit that holds the sizing drawn first, and that runner is no longer in the repository.
+Rerun at commit db0bfcb with its run.py, the first row reads 6.41 ns at tt, 6.88 ns at ss and 7.30 ns at fs, so
+the rows hold as a comparison among themselves and not as absolute delays.
 
 Every change that gains more than a few tenths of a ns moves the rising trip point down, and the delay follows the
 rising trip at about 0.22 ns/mV, so the gain is paid in offset. The tail cannot grow, because the supply is within
