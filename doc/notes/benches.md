@@ -217,6 +217,11 @@ floorplan now refuses such an island instead of drawing it at one width.
 The architecture asks CI to end within 60 minutes on a two-core machine. The run above was held to two cores of
 this machine and took 37.4 minutes from the clone's install to the open items.
 
+The latest fresh-clone run, `bash .ci/run` on commit 2149c44 with an empty HOME and `taskset -c 0,1`, took 48.7
+minutes: the device tables about 2.5 min (five corners of 41 to 44 s, two at a time, and the Pelgrom fit), the unit
+tests 4.2 min (861 tests), the tables' own tests 1.5 min, the sign-off spec step 26.9 min, the faults 12.8 min, and
+the wiring check, `chrel size` and `chrel proof` under a minute. The table below is the older run.
+
 | step | two cores, commit 2720427 |
 |---|---|
 | install, netlist, layout and decks | under 1 min |
