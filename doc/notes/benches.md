@@ -218,9 +218,10 @@ The architecture asks CI to end within 60 minutes on a two-core machine. The run
 this machine and took 37.4 minutes from the clone's install to the open items.
 
 The latest fresh-clone run, `bash .ci/run` on commit 2149c44 with an empty HOME and `taskset -c 0,1`, took 48.7
-minutes: the device tables about 2.5 min (five corners of 41 to 44 s, two at a time, and the Pelgrom fit), the unit
-tests 4.2 min (861 tests), the tables' own tests 1.5 min, the sign-off spec step 26.9 min, the faults 12.8 min, and
-the wiring check, `chrel size` and `chrel proof` under a minute. The table below is the older run.
+minutes: the unit tests 4.2 min (861 tests), the tables' own tests 1.5 min, the sign-off spec step 26.9 min and the
+faults 12.8 min. The remaining 3.3 min hold the install, the device tables (five corners of 41 to 44 s of ngspice,
+two at a time, and the Pelgrom fit), the build, DRC, LVS and extraction, the wiring check, `chrel size` and
+`chrel proof`. The table below is the older run.
 
 | step | two cores, commit 2720427 |
 |---|---|
