@@ -32,22 +32,22 @@ def judge(value, least=None, most=None):
     return "met"
 
 
-def greatest(values):
-    """(corner, value) of the greatest figure; an unsettled one (nan or inf) comes first, and the first of equals."""
+def _extreme(values, pick):
+    """(corner, value) picked by pick (max or min); an unsettled figure (nan or inf) comes first, and the first of
+    equals."""
     for corner, value in values.items():
         if not math.isfinite(value):
             return corner, value
-    corner = max(values, key=lambda key: values[key])
+    corner = pick(values, key=values.get)
     return corner, values[corner]
+
+
+def greatest(values):
+    return _extreme(values, max)
 
 
 def least_of(values):
-    """(corner, value) of the least figure; an unsettled one comes first, and the first of equals."""
-    for corner, value in values.items():
-        if not math.isfinite(value):
-            return corner, value
-    corner = min(values, key=lambda key: values[key])
-    return corner, values[corner]
+    return _extreme(values, min)
 
 
 def rows(spec, prediction):

@@ -1,5 +1,6 @@
 """Device tables: gm/ID, gm/gds, fT and current density per device and corner, from ngspice sweeps."""
 
+import bisect
 import json
 import math
 import os
@@ -361,6 +362,7 @@ class DeviceTable:
         self.axes = axes  # {"w": array, "l": array, "vds": array, "vsb": array}
         self.vgs = vgs
         self.data = data  # quantity: array over (w, l, vds, vsb, vgs)
+        self._grids = {axis: tuple(float(value) for value in values) for axis, values in axes.items()}
 
     def _where(self, text):
         return f"{self.source}: {self.name}: {text}"
@@ -374,7 +376,7 @@ class DeviceTable:
                 self._where(f"{axis} = {value:g} {unit} lies outside the table ({grid[0]:g} to {grid[-1]:g} {unit})")
             )
         value = min(max(value, grid[0]), grid[-1])
-        upper = int(np.searchsorted(grid, value, side="left"))
+        upper = bisect.bisect_left(self._grids[axis], value)
         if abs(grid[upper] - value) < 1e-9:
             return [(upper, 1.0)]
         lower = upper - 1

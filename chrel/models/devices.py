@@ -1,6 +1,5 @@
 """Device curves read from the tables: current, gm, gds and capacitances of one device along VGS."""
 
-import bisect
 import math
 from pathlib import Path
 
@@ -15,18 +14,6 @@ POSITIVE = ("id", "gm", "gds", "cgate")
 
 class ModelError(Exception):
     pass
-
-
-def _bracket(grid, value, axis, where):
-    """[(index, weight)] of the grid points around value on one axis, linear in value; a point outside fails."""
-    if not math.isfinite(value) or value < grid[0] - 1e-9 or value > grid[-1] + 1e-9:
-        raise ModelError(f"{where}: {axis} = {value:g} V lies outside the table ({grid[0]:g} to {grid[-1]:g} V)")
-    upper = bisect.bisect_left(grid, value - 1e-9)
-    if upper >= len(grid) or abs(grid[upper] - value) < 1e-9:
-        return ((min(upper, len(grid) - 1), 1.0),)
-    lower = upper - 1
-    share = (value - grid[lower]) / (grid[upper] - grid[lower])
-    return ((lower, 1.0 - share), (upper, share))
 
 
 class Curve:
@@ -91,15 +78,15 @@ class Corner:
         self.table = table
         self.name = table.corner["name"]
         self._grid = {}
-        self._axes = {name: {axis: tuple(float(value) for value in entry.axes[axis]) for axis in ("vds", "vsb")}
-                      for name, entry in table.devices.items()}
 
     def curve(self, model, w, l, nf, vds, vsb=0.0):
         entry = self.table.device(model)
         where = f"{self.table.path}: {model} W {w:g} L {l:g}"
-        axes = self._axes[model]
-        drains = _bracket(axes["vds"], vds, "vds", where)
-        bodies = _bracket(axes["vsb"], vsb, "vsb", where)
+        try:
+            drains = entry._brackets("vds", vds)
+            bodies = entry._brackets("vsb", vsb)
+        except tables.TableError as error:
+            raise ModelError(str(error)) from None
         parts = []
         for drain, drain_share in drains:
             for body, body_share in bodies:

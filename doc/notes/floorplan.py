@@ -40,7 +40,9 @@ def boxes(layout, top):
 
 
 def main():
-    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("PDK_ROOT is not set")
+    properties = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     if not GDS.exists():
         sys.exit(f"{GDS} is missing; run make layout first")
     if not properties.exists():
