@@ -1,8 +1,10 @@
 # chrel
 
 chrel sizes, draws and checks the trigger discriminator of a SiPM read-out channel in SKY130 at 1.2 V. The
-discriminator follows the CITIROC fast shaper and sets OUT high while the shaped pulse on VIN lies above the
-threshold on VTH. Its area decides how many channels fit on a chip, so the block is kept small.
+discriminator follows the CITIROC fast shaper and sets OUT high once the shaped pulse on VIN crosses the threshold
+on VTH. OUT falls well after VIN drops back below VTH, so the width of OUT is not the time over threshold, and two
+pulses close together can give a single output pulse. The area of the block decides how many channels fit on a
+chip, so it is kept small.
 
 The block, `trig`, is the ct3 topology: a wide PMOS preamplifier with bled diode loads, a mirror stage into the
 decision node C, a cross-coupled PMOS pair that gives the hysteresis, and a tapered chain of inverters into the
@@ -110,6 +112,10 @@ current and offset against the extracted figures of the sign-off run (`chrel pro
 describes the models and holds them against transistor-level runs of two sizings.
 
 doc/notes/trig.md holds the decision-core floorplan of the trig block, its wiring against the targets and the
-figures after extraction. It meets delay_od20 and misses the offset, the mismatch delay and, at ff, the supply row. doc/notes/decision_circuits.md holds the schematic-level
-sizing of the circuit and the search that led to it, and doc/notes/first_block.md the figures of the first block,
-which the trig block replaced. The design review table is in doc/design_review.rst.
+figures after extraction. The block meets delay_od20 and the hysteresis at the five sign-off corners, and misses the
+offset, the mismatch delay and the supply row. The supply row fails at ff in the states of the supply bench, and at
+tt, ss and fs as well with OUT high and VIN well above VTH, as at the peak of a large pulse. At several crossings of
+the specification's ranges the extracted block fails outright, and chrel:crossings in signoff/pending lists them.
+doc/notes/decision_circuits.md holds the schematic-level sizing of the circuit and the search that led to it, and
+doc/notes/first_block.md the figures of the first block, which the trig block replaced. The design review table is
+in doc/design_review.rst.

@@ -3,12 +3,16 @@
 The trig block is the ct3 topology of chrel/topologies/ct3.py, sized in designs/trig.toml and drawn by
 chrel/layout/floorplan.py around a decision core (chrel/layout/core.py). `signoff run signoff/trig.toml` passes
 drc, lvs and pex on it, with Magic's R and C extraction, and the no_guard_ring and no_cross_pair faults are caught.
-The bounding box is 38.26 um by 32.40 um, 1239.6 um2 against the 1500 um2 limit.
+The bounding box is 38.26 um by 32.80 um, 1254.9 um2 against the 1500 um2 limit.
 
-After extraction the block meets delay_od20 at every corner (4.42 to 5.49 ns), the hysteresis and the supply at
-fs (39.74 uA) and at three other corners. It misses the offset row (-18.23 mV on mean - 3 sigma, with a sigma of 5.05 mV over the 40 extracted
-samples), the mismatch delay row (11 of 80 delays over 6 ns, at most 8.27 ns) and the supply at ff (42.27 uA in
-the low state just below the rising trip). Those rows stay on signoff/pending with these figures.
+After extraction the block meets delay_od20 (4.42 to 5.49 ns) and the hysteresis (4.31 to 7.94 mV) at the five
+sign-off corners. In the states of the supply bench it meets the supply at tt, ss, sf and fs (34.76 to 39.86 uA).
+It misses the offset row (-15.11 mV on mean - 3 sigma, with a sigma of 3.86 mV over the 40 extracted samples), the
+mismatch delay row (6 of 80 delays over 6 ns, at most 7.36 ns) and the supply at ff (42.27 uA in the low state just
+below the rising trip). With OUT high and VIN well above VTH, as at the peak of a large pulse, the supply row also
+fails at tt, ss and fs. The supply bench takes OUT high only 20 mV above VTH. Those rows stay on signoff/pending.
+The block also fails at several crossings of the specification's ranges, and OUT stays high well after VIN drops
+back below VTH ("Beyond the sign-off benches" below).
 
 The block before the decision core, four stacked groups with side channels, is kept below as history ("The block
 before the decision core"). The circuit and its schematic-level sizing are described in
@@ -95,18 +99,18 @@ The targets of the internal nets were chosen from the schematic at the five corn
 (`bash benches/explore/core_steps.sh 5` on commit e04caa8, step 5 of the table above), which reads 5.69 ns at fs
 and 4.48 to 4.95 ns at the other corners, within the 5.7 ns that leave room for the extracted devices. The
 extracted figures are those of `python3 -m chrel wiring out/trig build/signoff/trig/netlists/trig.spice` after
-the sign-off run of commit 573bd21, and the [wiring] table of designs/trig.toml holds them rounded up to 0.5 fF
-(N to 19.5 fF, for a later revision of the floorplan that reads 19.01 fF). Its [coupling] table holds C-E at
-0.6 fF, the extracted 0.55 fF rounded up, which is over the 0.5 fF target.
+the sign-off run of commit eab5de3, and the [wiring] table of designs/trig.toml holds them rounded up to 0.5 fF
+(C at 9 fF, set on an earlier revision of the floorplan). Its [coupling] table holds C-E at 0.6 fF, the
+extracted 0.55 fF rounded up, which is over the 0.5 fF target.
 
 | net | target (fF) | extracted (fF) | drawn block before (fF) |
 |---|---|---|---|
 | S | 37.5 | 34.21 | 37.26 |
-| A | 24 | 27.90 | 23.48 |
-| B | 24 | 24.49 | 24.32 |
-| N | 21 | 18.98 | 20.70 |
-| C | 8 | 8.69 | 20.25 |
-| D | 6 | 4.35 | 11.91 |
+| A | 24 | 27.96 | 23.48 |
+| B | 24 | 24.48 | 24.32 |
+| N | 21 | 19.01 | 20.70 |
+| C | 8 | 8.49 | 20.25 |
+| D | 6 | 4.39 | 11.91 |
 | H | 7.5 | 4.24 | 6.70 |
 | E | 6 | 4.63 | 13.13 |
 | VCL | 8 | 4.75 | 11.75 |
@@ -116,44 +120,43 @@ the sign-off run of commit 573bd21, and the [wiring] table of designs/trig.toml 
 | coupling C-E | 0.5 | 0.55 | 0.45 |
 | coupling F-G | 0.5 | 0.23 | 3.24 |
 
-C (0.69 fF), A (3.9 fF), B (0.5 fF) and the coupling between C and E (0.05 fF) exceed their targets. Together they
+C (0.49 fF), A (4.0 fF), B (0.5 fF) and the coupling between C and E (0.05 fF) exceed their targets. Together they
 are worth about 0.1 ns by the sensitivities of the drawn block (0.053 ns/fF on C, 0.007 on A). The extracted delay
-meets the row at every corner regardless, and the schematic with the extracted wiring was not rerun.
+meets the row at the five sign-off corners regardless, and the schematic with the extracted wiring was not rerun.
 
 ## Figures after extraction
 
-`signoff run signoff/trig.toml` on commit 573bd21 (`make signoff` in a clone of that commit), read from
-build/signoff/trig/report.json and the run logs of that run. The supply figures come from the supply bench of
-commit 843c4c2 on the same extracted netlist (`signoff sim signoff/trig.toml supply --corner C`), because the
-sweep of that run's bench did not finish at sf (below).
+`make signoff` on commit eab5de3, which runs `signoff run signoff/trig.toml`, read with `python3 benches/report.py`
+from build/signoff/trig/report.json and the run logs of that run.
 
 | corner | delay 1 pe, 2 pe (ns) | offset (mV) | hysteresis (mV) | kickback (mV) | td_od30_ns | supply (uA) |
 |---|---|---|---|---|---|---|
-| tt | 4.96, 4.81 | -2.14 | 5.73 | 1.95 | 4.65 | 37.07 |
-| ss | 5.24, 5.31 | -4.85 | 7.91 | 2.23 | 4.93 | 39.86 |
-| ff | 4.63, 4.42 | -0.60 | 4.41 | 1.78 | 4.31 | 42.27 |
-| sf | 5.49, 5.39 | -0.61 | 5.53 | 1.90 | 5.12 | 37.50 |
-| fs | 5.36, 4.98 | -2.78 | 6.02 | 2.03 | 5.00 | 39.74 |
+| tt | 4.95, 4.81 | -2.14 | 5.73 | 1.95 | 4.65 | 37.07 |
+| ss | 5.24, 5.31 | -4.87 | 7.94 | 2.23 | 4.92 | 39.86 |
+| ff | 4.62, 4.42 | -0.56 | 4.31 | 1.78 | 4.30 | 42.27 |
+| sf | 5.49, 5.38 | -0.65 | 5.38 | 1.90 | 5.11 | 34.76 |
+| fs | 5.35, 4.98 | -2.78 | 6.02 | 2.03 | 4.99 | 39.74 |
 
-The range and line rows hold at every corner, and delay_od5 reads 6.37 to 8.26 ns. The kickback stretch row
-misses at ss (2.23 mV) and fs (2.03 mV).
+The range and line rows hold at the five sign-off corners, and delay_od5 reads 6.37 to 8.25 ns. The kickback
+stretch row misses at ss (2.23 mV) and fs (2.03 mV).
 
 | over the 40 tt samples | figure |
 |---|---|
-| offset mean, sigma (mV) | -3.07, 5.05 |
-| offset on mean - 3 sigma (mV) | -18.23, against -15 |
-| hysteresis mean, sigma (mV) | 5.65, 0.59 |
-| hysteresis on mean -/+ 3 sigma (mV) | 3.87, 7.43 |
-| delay, mean and largest of 80 (ns) | 4.87, 8.27 (sample 16) |
-| delays over 6 ns | 11 of 80 |
+| offset mean, sigma (mV) | -3.52, 3.86 |
+| offset on mean - 3 sigma (mV) | -15.11, against -15 |
+| hysteresis mean, sigma (mV) | 5.65, 0.55 |
+| hysteresis on mean -/+ 3 sigma (mV) | 3.99, 7.31 |
+| delay, mean and largest of 80 (ns) | 4.73, 7.36 (sample 29) |
+| delays over 6 ns | 6 of 80 |
 
 The schematic over the 40 samples, with every net at its target, read an offset sigma of 4.17 mV and
 -16.07 mV on mean - 3 sigma (`python3 -m chrel.runs designs/trig.toml ramp,delay --samples 40 --no-wiring --cap
 S=37.5 --cap A=24 --cap B=24 --cap N=21 --cap C=8 --cap D=6 --cap H=7.5 --cap E=6 --cap VCL=8 --cap X=3 --cap F=5
 --cap G=5` on commit e04caa8), with 5 of 80 delays over 6 ns, at most 6.59 ns. The drawn block before read
-3.48 mV of sigma after extraction and 3.99 mV on the schematic. The extraction draws its mismatch per finger, and a
-new floorplan draws all 40 samples anew, so the extracted sigma moved from 3.48 to 5.05 mV with little change in
-the matched devices. The offset row was met with 4.3 mV of margin before and is missed now. Closing it needs less
+3.48 mV of sigma after extraction and 3.99 mV on the schematic. The extraction draws its mismatch per finger, and
+each revision of the floorplan draws all 40 samples anew, so the extracted sigma moves with little change in the
+matched devices: 5.05 mV on the first decision-core floorplan (commit 573bd21) and 3.86 mV now. The offset row was
+met with 4.3 mV of margin on the block before and is missed by 0.11 mV now. Closing it needs less
 sigma, from larger pair, load and mirror devices, and that costs delay on C and D (design review D4). The trade
 is the sizer's.
 
@@ -179,6 +182,47 @@ Only the standard-Vt M17 meets the supply, and it costs 1.1 ns at fs, because E 
 before F rises. Apart from the inverter, the branch currents at the trip (the tail's share through M9, M10 and
 M11 at the ratio kp) bring the block to about 38 uA at fs, so a fix lowers them as well. That trade goes to the
 sizer's current model, and trig:spec:supply_current stays open with these attempts.
+
+## Beyond the sign-off benches
+
+The sign-off benches time the rising edge of OUT and run at the five corners. Outside those conditions the
+extracted block behaves as follows. The supply and the crossings fall under a row and an item that signoff/pending
+holds open.
+
+### Release of OUT
+
+At the five sign-off corners OUT falls well after VIN drops back through VTH, on 1 and 2 pe pulses with VTH 20 to
+60 mV above the baseline. Once C has fallen, E recharges slowly through M15 and M12 into the wide M17, and the
+chain follows E. The width of OUT is therefore not the time over threshold, and two 1 pe pulses close together can
+give a single output pulse. No row sets the release, so no row is missed. The design review records the same on
+earlier sizings (H11, N9) and leaves the dead time to the datasheet, which is not built yet
+(chrel:views:datasheet).
+
+### Supply with VIN far above VTH
+
+With VIN well above VTH, as at the peak of a large pulse and across the range bench's input, M1 is off and the
+whole tail flows in M4. M9 and M10 then carry several times their current at the trip, while M11 in triode drops
+much less. The supply row then fails at tt, ss and fs with OUT high, while sf stays within it. The supply bench
+holds OUT high with VIN only 20 mV above VTH, so it reads these corners as met.
+
+### Corner crossings
+
+The crossings of the specification's ranges (1.14 to 1.26 V, -40 to 85 C) that the five corners leave out are
+held in signoff/trig_crossings.toml and benches/crossings.sh. They have not been run as a whole on the extracted
+block, and the extracted block is known to fail at these:
+
+- fs at 85 C, at 1.2 and 1.26 V. With VTH 20 mV above the baseline the rising trip lies below the baseline, so
+  OUT rests high with VIN on the baseline and a 1 pe pulse gives no edge. The benches' rest procedure (VTH 50 mV
+  above VIN, then moved to its level) leaves OUT high as well, and the slow ramps of the ramp bench toggle
+  OUT several times each way at every VTH of the binding span. At rest the lvt M14 conducts at C's rest level, so E
+  sits lower than at 27 C, F leaves 0 V and the second inverter conducts before the latch decides. The schematic
+  fails the same way, more mildly, so the wiring is not the cause.
+- sf at -40 C and 1.14 V, where a 2 pe pulse 20 mV above VTH gives no output.
+- ss and sf at -40 C, where the delay of the 1 and 2 pe pulses misses 6 ns at 1.2 V too. These are the starved
+  tail and starved B of the design review (H3, V4).
+- ff at 85 C and 1.26 V, where the hysteresis falls below 3 mV.
+
+The chrel:crossings item of signoff/pending lists them with the schematic's misses at the crossings.
 
 ## The block before the decision core
 
