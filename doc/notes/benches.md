@@ -214,14 +214,37 @@ floorplan now refuses such an island instead of drawing it at one width.
 
 ## CI time budget
 
-The architecture asks CI to end within 60 minutes on a two-core machine. The run above was held to two cores of
-this machine and took 37.4 minutes from the clone's install to the open items.
+The architecture asks CI to end within 60 minutes on a two-core machine. The run of commit 2720427 above was held to
+two cores and took 37.4 minutes from the clone's install to the open items.
 
-The latest fresh-clone run, `bash .ci/run` on commit 2149c44 with an empty HOME and `taskset -c 0,1`, took 48.7
-minutes: the unit tests 4.2 min (861 tests), the tables' own tests 1.5 min, the sign-off spec step 26.9 min and the
-faults 12.8 min. The remaining 3.3 min hold the install, the device tables (five corners of 41 to 44 s of ngspice,
-two at a time, and the Pelgrom fit), the build, DRC, LVS and extraction, the wiring check, `chrel size` and
-`chrel proof`. The table below is the older run.
+The latest fresh-clone run, `bash .ci/run` on commit a6ac252 with an empty HOME and `taskset -c 0,1`, took 93.7
+minutes, which is over the 60-minute budget. The steps:
+
+| step | two cores, commit a6ac252 |
+|---|---|
+| install and device tables (five corners, two at a time, and the Pelgrom fit) | 9.2 min |
+| unit tests (862, with 9 listed misses) | 8.9 min |
+| the tables' own tests | 2.1 min |
+| signoff spec, 115 runs | 49.8 min |
+| signoff faults, 3 planted copies | 21.0 min |
+| build, DRC, LVS, extraction, wiring check, `chrel size`, `chrel proof` | 2.7 min |
+
+The same steps on commit eab5de3 took 46.4 minutes on the machine of the earlier runs (unit tests 4.3 min, spec
+25.9 min), so this machine runs them about twice as slowly per core. Per run, on two cores of this machine
+(`python3 benches/report.py` on the run's build folder):
+
+| bench | runs | median per run | sum |
+|---|---|---|---|
+| delay (5 corners and 40 samples, two pulses each) | 45 | 37.6 s | 28.4 min |
+| supply (fixed states and the 0.1 mV sweep) | 5 | 278.2 s | 27.5 min |
+| ramp (5 corners and 40 samples) | 45 | 32.5 s | 24.8 min |
+| delay_small | 5 | 107.8 s | 8.8 min |
+| range | 5 | 67.3 s | 5.3 min |
+| line | 5 | 29.1 s | 2.4 min |
+| kickback | 5 | 20.7 s | 1.7 min |
+
+The supply bench's sweep across the trip points is now as large an item as the 40 delay samples. The table below
+is the older run.
 
 | step | two cores, commit 2720427 |
 |---|---|
@@ -248,11 +271,11 @@ The spec step is the sum of its runs over two workers. Per run, on two cores:
 One ramp sample took 14.2 s alone on the machine and 15 to 29 s in this run. Since that commit every pulse run lasts
 110 ns instead of 90 ns, and the delay deck runs two pulses instead of three, so these times will change.
 benches/report.py prints them for a new run, from the times of each run's command file and log. The half_width_input
-fault runs the 40-sample ramp again, which is most of the fault step. The same CI on all eight cores of this machine
-took 11.2 minutes on commit 53db0ee (tests 1.4, spec 4.6 and faults 5.1 minutes).
+fault runs the 40-sample ramp again, which is most of the fault step. The same CI on all eight cores of the machine of
+those runs took 11.2 minutes on commit 53db0ee (tests 1.4, spec 4.6 and faults 5.1 minutes).
 
-The budget of the architecture gives 15 minutes to the signoff run of the laid-out block with its faults and
-2 x 8 minutes to the two further sizings. The laid-out block alone takes 33 minutes on two cores, and a further
-sizing with the same rows and no faults would take about 21. With both, CI on two cores would run about 80
-minutes, so the mismatch rows are the step to shorten before the further sizings come: the 40 delay samples are
-the largest item (17.9 minutes with their corners).
+The budget of the architecture gives 15 minutes to the signoff run of the laid-out block with its faults and 2 x 8
+minutes to the two further sizings. In the run of a6ac252 the laid-out block alone took 70.8 minutes of spec and
+faults on two cores. CI on such a machine therefore misses its budget with one block, and the benches must be
+shortened, without changing what any row measures, before it fits. The 40 delay samples, the 40 ramp samples (run
+twice, once more for half_width_input) and the supply sweep are the largest items.
